@@ -1,0 +1,61 @@
+# nostarve build and checks
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CELLS := pfd chargepump loopfilter vco outbuf dff
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BUILD := build
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+CONFIG := signoff/nostarve.toml
+TT := tt_1p20V_27C
+PYTHON ?= python3
+
+.PHONY: all netlist rtl typical corners unit test layout model lockdetect datasheet clean
+
+all: netlist rtl
+
+# Schematics
+netlist: $(NETLISTS)
+
+# xschem needs its own folder under HOME, and a private undo store so that
+# parallel runs do not collide.
+$(BUILD)/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(BUILD)/netlist $(BUILD)/xschem-home/.xschem
+	HOME=$(abspath $(BUILD)/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory' -o $(abspath $(BUILD)/netlist) $< > $(BUILD)/netlist/$*.log 2>&1
+	@test -s $@ || { cat $(BUILD)/netlist/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Lock detector for d_cosim
+rtl: $(BUILD)/rtl/lockdetect.vvp
+
+$(BUILD)/rtl/lockdetect.vvp: rtl/lockdetect.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $<
+
+# Simulations
+typical: netlist rtl
+	signoff sim $(CONFIG) lock --corner $(TT)
+
+corners: netlist rtl
+	signoff sim $(CONFIG) lock pumppfd
+
+# Tests of our own measurement code and RTL, then the sign-off
+unit: rtl
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $(BUILD)/rtl/lockdetect_tb.vvp tests/lockdetect_tb.sv rtl/lockdetect.sv
+	vvp -n $(BUILD)/rtl/lockdetect_tb.vvp
+
+test: netlist rtl unit
+	signoff run $(CONFIG); status=$$?; \
+	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Parts of the specification not built yet
+layout model lockdetect datasheet:
+	@echo "make $@: not built yet; see signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf $(BUILD)

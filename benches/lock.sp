@@ -1,0 +1,70 @@
+nostarve lock: whole PLL from 0 V control, lock detector in the loop
+.include ../spice/pll.spice
+.include lockdetect_cosim.spice
+
+.param vddh_ripple_mv=0.5 ripple_hz=3meg
+* trapezoidal at reltol 1e-4 reads ring periods as gear does, in three quarters of the time
+.option method=trap reltol=1e-4
+
+* core supply through 1 ohm, with on-chip decoupling
+vsup vsup 0 pwl(0 0 20n {vdd})
+rsup vsup vdd 1
+xdecap vdd 0 cap_cmim w=60e-6 l=60e-6 m=3
+
+* capacitor rail, present from the start, with its allowed ripple
+vhv vddh 0 dc {vddh} sin({vddh} {vddh_ripple_mv*0.5e-3} {ripple_hz} 200n)
+
+* bias, drawn from the core supply
+iref vdd iref pwl(0 0 20n 10u)
+
+* 25 MHz reference: 100 ps edges through 200 ohm
+vref refgen 0 pulse(0 {vdd} 50n 100p 100p 19.9n 40n)
+rref refgen ref 200
+
+vrst rst_n 0 pwl(0 0 40n 0 40.1n {vdd})
+
+xdut ref rst_n iref clkout fb vdd vddh 0 nostarve
+xload clkout 0 cap_cmim w=11.5e-6 l=11.5e-6
+
+xdetect clkout ref fb rst_n lock vdd 0 lockdetect_cosim
+
+.ic v(xdut.cp)=0 v(xdut.vctrl)=0 v(xdut.vc1)=0
+.tran 100p 6.5u
+.control
+set num_threads=1
+
+* the d_cosim bridges would otherwise cut trtol to 1 for the whole circuit
+set xtrtol=7
+save time v(ref) v(fb) v(clkout) v(lock) v(xdut.vctrl) v(xdut.vc1) v(vsup) v(vddh) i(vsup) i(vhv)
+run
+
+* figures from ngspice
+meas tran ripple_v pp v(xdut.vctrl) from=6.0u to=6.4u
+meas tran vc1_min min v(xdut.vc1) from=6.0u to=6.4u
+meas tran vctrl_lock avg v(xdut.vctrl) from=6.0u to=6.4u
+let ripple_mv = ripple_v*1e3
+let pvdd = -i(vsup)*v(vsup)
+let pvddh = -i(vhv)*v(vddh)
+meas tran pvdd_avg avg pvdd from=6.0u to=6.4u
+meas tran pvddh_avg avg pvddh from=6.0u to=6.4u
+meas tran vddh_v avg v(vddh) from=6.0u to=6.4u
+let power_analog_uw = (pvdd_avg + pvddh_avg)*1e6
+
+* d_cosim draws no current, so the detector's budget stands in until the flow reports its power
+let detector_allowance_uw = 150
+let power_uw = power_analog_uw + detector_allowance_uw
+let hv_vgs_v = vddh_v - vc1_min
+let points = length(time)
+rusage trantime
+print ripple_mv power_analog_uw detector_allowance_uw power_uw hv_vgs_v vctrl_lock points
+
+* waveforms for the post script
+let ref = v(ref)
+let fb = v(fb)
+let clkout = v(clkout)
+let lock = v(lock)
+let vctrl = v(xdut.vctrl)
+set filetype=binary
+write lock.raw ref fb clkout lock vctrl
+.endc
+.end

@@ -1,0 +1,317 @@
+#!/usr/bin/env python3
+"""Lock time and in-lock figures of the whole PLL from its ngspice raw file."""
+
+import argparse
+import math
+import os
+import sys
+from array import array
+from bisect import bisect_left, bisect_right
+
+TARGET_HZ = 200e6
+TOLERANCE = 0.005
+PERIODS_PER_REF = 8
+VECTORS = ("time", "ref", "fb", "clkout", "lock")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Raw file
+
+def vector_name(name):
+    name = name.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+def parse_header(data, path):
+    """Return (variable names, points, data offset, "binary" or "values")."""
+    if not data.startswith(b"Title:"):
+        raise MeasureError(f"{path}: not an ngspice raw file (no 'Title:' line)")
+    fields = {}
+    names = []
+    count = None
+    position = 0
+    while True:
+        end = data.find(b"\n", position)
+        if end < 0:
+            raise MeasureError(f"{path}: header ends without 'Binary:' or 'Values:'")
+        line = data[position:end].decode("utf-8", "replace").rstrip("\r")
+        position = end + 1
+
+        if count is not None and len(names) < count:
+            parts = line.split()
+            if len(parts) < 3 or parts[0] != str(len(names)):
+                raise MeasureError(f"{path}: bad variable line {line!r}")
+            names.append(parts[1])
+            continue
+        if line in ("Binary:", "Values:"):
+            kind = line[:-1].lower()
+            break
+
+        key, colon, value = line.partition(":")
+        if not colon:
+            raise MeasureError(f"{path}: bad header line {line!r}")
+        fields[key] = value.strip()
+        if key == "Variables":
+            try:
+                count = int(fields["No. Variables"])
+            except (KeyError, ValueError):
+                raise MeasureError(f"{path}: no valid 'No. Variables' before 'Variables:'") from None
+
+    if count is None or len(names) != count or count < 2:
+        raise MeasureError(f"{path}: variable list missing or incomplete")
+    try:
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no valid 'No. Points' line") from None
+    if points < 2:
+        raise MeasureError(f"{path}: {points} points")
+    if "complex" in fields.get("Flags", "").lower():
+        raise MeasureError(f"{path}: complex data, a transient run is expected")
+    return names, points, position, kind
+
+
+def read_raw(path):
+    """Read the first plot of an ngspice raw file into a dict of vectors."""
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+    names, points, offset, kind = parse_header(data, path)
+    width = len(names)
+
+    if kind == "binary":
+        size = points * width * 8
+        body = data[offset:offset + size]
+        if len(body) < size:
+            raise MeasureError(f"{path}: truncated, {len(body)} of {size} data bytes")
+        rest = data[offset + size:]
+        if rest.strip() and not rest.startswith(b"Title:"):
+            raise MeasureError(f"{path}: unexpected bytes after the last point")
+        values = array("d")
+        values.frombytes(body)
+        if sys.byteorder == "big":
+            values.byteswap()
+        columns = [values[k::width] for k in range(width)]
+    else:
+        tokens = []
+        for line in data[offset:].decode("ascii", "replace").splitlines():
+            if line[:1].isalpha():
+                break
+            tokens.extend(line.split())
+        if len(tokens) < points * (width + 1):
+            raise MeasureError(f"{path}: truncated, {len(tokens)} of {points * (width + 1)} values")
+        columns = [[] for _ in names]
+        try:
+            for point in range(points):
+                row = tokens[point * (width + 1):(point + 1) * (width + 1)]
+                if int(row[0]) != point:
+                    raise ValueError
+                for k in range(width):
+                    columns[k].append(float(row[k + 1]))
+        except ValueError:
+            raise MeasureError(f"{path}: bad value near point {point}") from None
+
+    vectors = {}
+    for name, column in zip(names, columns):
+        vectors.setdefault(vector_name(name), column)
+
+    missing = [name for name in VECTORS if name not in vectors]
+    if missing:
+        raise MeasureError(f"{path}: no vector {', '.join(missing)} (has {', '.join(names)})")
+    for name in VECTORS:
+        if not all(math.isfinite(value) for value in vectors[name]):
+            raise MeasureError(f"{path}: vector {name} holds a value that is not finite")
+    time = vectors["time"]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time goes backwards")
+    return vectors
+
+
+# Edges
+
+def rising_edges(time, values, level):
+    edges = []
+    for k in range(1, len(values)):
+        before, after = values[k - 1], values[k]
+        if before < level <= after:
+            edges.append(time[k - 1] + (level - before) * (time[k] - time[k - 1]) / (after - before))
+    return edges
+
+
+def count_between(edges, start, stop):
+    return bisect_left(edges, stop) - bisect_left(edges, start)
+
+
+# Acquisition
+
+def flag_rise(time, flag, level):
+    """Last rise of a flag that is high at the end, or nan."""
+    # A flag that never rose counts as unset, and so does one resting at half
+    # the supply, which is how the bridge shows an unknown detector output.
+    rises = rising_edges(time, flag, level)
+    if not rises or flag[-1] <= level:
+        return math.nan
+    return rises[-1]
+
+
+def settle_time(ref, clk):
+    """Start of the first reference cycle of the final run of good cycles, or nan."""
+    good = []
+    for edge in ref:
+        first = bisect_right(clk, edge)
+        if first + PERIODS_PER_REF >= len(clk):
+            break
+        frequency = PERIODS_PER_REF / (clk[first + PERIODS_PER_REF] - clk[first])
+        good.append((edge, abs(frequency / TARGET_HZ - 1) <= TOLERANCE))
+    if not good or not good[-1][1]:
+        return math.nan
+    index = len(good) - 1
+    while index > 0 and good[index - 1][1]:
+        index -= 1
+    return good[index][0]
+
+
+def slip_times(ref, fb):
+    """Start of each reference cycle in which fb gains or loses a whole cycle on ref."""
+    # Edges are counted up to the middle of each reference cycle, so an fb edge
+    # that wanders across its ref edge in lock is never read as a slip.
+    slips = []
+    lead = None
+    for k in range(len(ref) - 1):
+        middle = (ref[k] + ref[k + 1]) / 2
+        now = bisect_left(fb, middle) - (k + 1)
+        if lead is not None and now != lead:
+            slips.append(ref[k])
+        lead = now
+    return slips
+
+
+# Lock window
+
+def window_figures(ref, fb, clk, start, stop):
+    edges = [edge for edge in ref if start <= edge < stop]
+    if not edges:
+        raise MeasureError("no ref rising edge in the window")
+    if not fb:
+        raise MeasureError("no fb rising edge in the run")
+
+    offsets = []
+    for edge in edges:
+        k = bisect_left(fb, edge)
+        nearest = min(fb[max(k - 1, 0):k + 1], key=lambda f: abs(f - edge))
+        offsets.append(nearest - edge)
+
+    folds = [[] for _ in range(PERIODS_PER_REF)]
+    for edge in edges:
+        first = bisect_right(clk, edge)
+        if first + PERIODS_PER_REF >= len(clk):
+            raise MeasureError(f"fewer than {PERIODS_PER_REF} clkout periods after "
+                               f"the ref edge at {edge * 1e6:.4f} us")
+        for k in range(PERIODS_PER_REF):
+            folds[k].append(clk[first + k + 1] - clk[first + k])
+
+    # The window's reference cycles give its periods, 80 for 10 cycles. In lock
+    # they run on past stop by up to one reference period.
+    first = bisect_right(clk, edges[0])
+    count = PERIODS_PER_REF * len(edges)
+    if first + count >= len(clk):
+        raise MeasureError(f"fewer than {count} clkout periods after the window's first ref edge")
+    periods = [clk[k + 1] - clk[k] for k in range(first, first + count)]
+
+    return {
+        "spe_ps": sum(offsets) / len(offsets) * 1e12,
+        "period_dev_ps": (max(periods) - min(periods)) * 1e12,
+        **{f"fold_p{k}_ps": sum(fold) / len(fold) * 1e12 for k, fold in enumerate(folds)},
+        "freq_mhz": count / (clk[first + count] - clk[first]) * 1e-6,
+    }
+
+
+def supply():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise MeasureError(f"SIGNOFF_VDD is not a positive supply: {text!r}")
+    return vdd
+
+
+def cpu_seconds(path):
+    """The transient's CPU time, as ngspice's 'rusage trantime' writes it in the run's log."""
+    try:
+        with open(path, encoding="utf-8", errors="replace") as log:
+            lines = [line for line in log if line.startswith("Transient analysis time = ")]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if len(lines) != 1:
+        raise MeasureError(f"{path}: expected one 'Transient analysis time' line, found {len(lines)}")
+    try:
+        seconds = float(lines[0].split("=", 1)[1])
+    except ValueError:
+        raise MeasureError(f"{path}: bad line {lines[0].strip()!r}") from None
+    if not math.isfinite(seconds) or seconds < 0:
+        raise MeasureError(f"{path}: bad line {lines[0].strip()!r}")
+    return seconds
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("raw", nargs="?", help="raw file (default $SIGNOFF_DIR/lock.raw)")
+    parser.add_argument("--start", type=float, default=6.0, help="lock window start, us")
+    parser.add_argument("--stop", type=float, default=6.4, help="lock window stop, us")
+    parser.add_argument("--log", help="ngspice log with 'rusage trantime', for cpu_s")
+    args = parser.parse_args()
+
+    try:
+        path = args.raw
+        if path is None:
+            if "SIGNOFF_DIR" not in os.environ:
+                raise MeasureError("no raw file given and SIGNOFF_DIR is not set")
+            path = os.path.join(os.environ["SIGNOFF_DIR"], "lock.raw")
+        level = supply() / 2
+        vectors = read_raw(path)
+        time = vectors["time"]
+
+        start, stop = args.start * 1e-6, args.stop * 1e-6
+        if not time[0] <= start < stop <= time[-1]:
+            raise MeasureError(f"window {args.start} to {args.stop} us is empty or outside the run "
+                               f"({time[0] * 1e6:g} to {time[-1] * 1e6:g} us)")
+
+        ref = rising_edges(time, vectors["ref"], level)
+        fb = rising_edges(time, vectors["fb"], level)
+        clk = rising_edges(time, vectors["clkout"], level)
+        if len(ref) < 2:
+            raise MeasureError("fewer than two ref rising edges in the run")
+
+        flag = flag_rise(time, vectors["lock"], level)
+        settle = settle_time(ref, clk)
+        lock = math.nan if math.isnan(flag) or math.isnan(settle) else max(flag, settle)
+        slips = slip_times(ref, fb)
+        window = window_figures(ref, fb, clk, start, stop)
+        cpu = cpu_seconds(args.log) if args.log else None
+    except MeasureError as error:
+        sys.exit(f"lockmeasure: {error}")
+
+    print(f"lock_us = {lock * 1e6:.5f}")
+    print(f"flag_us = {flag * 1e6:.5f}")
+    print(f"freq_settle_us = {settle * 1e6:.5f}")
+    print(f"slips = {len(slips)}")
+    print(f"slip_last_us = {slips[-1] * 1e6 if slips else 0:.5f}")
+    for name, value in window.items():
+        print(f"{name} = {value:.{5 if name == 'freq_mhz' else 3}f}")
+    if cpu is not None:
+        print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,169 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by hand calculation against the kit's models and
+corner files, with no simulation. Every fix below is in the design. The last column says which run
+or test now covers each case, and says so plainly where nothing runs it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With C1 90 pF, C2 7.5 pF, R1 3.8 kohm and Kv 900 MHz/V the crossover lands at 2.4 MHz,
+       because it follows Kv Icp R1 = N wc, and the margin with the T/2 sampling delay falls to
+       40 deg (36 deg with slow passives).
+     - high
+     - Kv held to 250 to 450 MHz/V by an rppd-degenerated VCO input and a larger offset current.
+       Filter resized to C1 60 pF, C2 2.5 pF, R1 5 kohm, which keeps 49 deg or more at both Kv
+       ends and all passive corners.
+     - vco bench prints kv_mhz_per_v at every corner. The phase_margin row waits for the model
+       bench, which is not built yet (pending).
+   * - DR2
+     - When a source switch opens, the current transistor empties its source node and part of its
+       channel into vctrl. At ss, -40 C the up tail exceeds the down tail by 2 to 12 fC, which
+       needs fb to lead by 55 to 300 ps.
+     - high
+     - Up and down tails matched within 1 fC at every corner (equal W L Cox Vov, small source
+       nodes, source node pulled off when its switch opens).
+     - pumppfd prints the charge inside and after the reset window for each side, at every corner
+       and over 30 mismatch samples at tt. The lock bench prints spe_ps and ripple_mv at every
+       corner.
+   * - DR3
+     - Lock from 0 V at ss took 3.7 to 4.1 us with the first filter (Ctot 94.8 pF, duty falling
+       from 0.72 to 0.5), against 4 us.
+     - high
+     - Offset raised so the ring starts at 55 to 70% of 200 MHz, Kv lowered so Ctot falls to
+       62.5 pF, lock point held at 0.4 to 0.75 V.
+     - lock bench prints lock_us, the last cycle slip and the flag time at every corner. vco
+       bench prints vctrl_200_v and f0_mhz.
+   * - DR4
+     - A 100 ns vddh ramp drives 3.2 mA through C1 and clamps vctrl at about 2 V, above the lv
+       gate limit. A vddh drop drives vctrl to -0.7 V. In lock, vddh ripple moves vctrl almost
+       one for one above the loop bandwidth.
+     - high
+     - vddh must ramp no faster than 0.2 V/us, in either order with vdd.
+       The startup bench keeps vddh present. vddh ripple has its own limit in the port table and
+       is applied in the lock bench (second review, case R4).
+     - lock bench applies the allowed ripple at every corner. The sequencing runs at ff (vddh
+       after vdd, vddh first, vddh dropping) are not run yet.
+   * - DR5
+     - The hv gate may carry 3.3 V. At vddh 3.6 V a lock point of 0.3 V sits at that limit, the
+       start from 0 V exceeds it for 1 to 2 us, and with ref stopped the pump parks vctrl at
+       0 V for good.
+     - high
+     - Lock point 0.35 V or more at every corner, hv devices with L 0.5 um or more, rst_n holds
+       the pfd in reset and the system asserts it when lock falls. The start transient is
+       written down for the datasheet.
+     - lock bench prints hv_vgs_v in lock at every corner. startup bench prints the time above
+       3.3 V.
+   * - DR6
+     - The detector judged distances only at ref edges, so with ref stopped it held lock high.
+     - medium
+     - A miss also counts when no ref edge comes within 12 clkout cycles, or when two fb edges
+       come with no ref edge between them.
+     - The RTL's Icarus testbench runs ref stopped high, ref stopped low and fb stopped. The
+       lockdetect_bench row around the model is not built yet.
+   * - DR7
+     - A one-sided distance reads every cycle as a miss when the synchronisers sample ref and fb
+       on adjacent clkout edges, so lock never rises or chatters.
+     - medium
+     - Signed distance, accepting -1, 0 and +1 clkout cycles.
+     - The RTL's Icarus testbench runs fb one cycle ahead, one behind and alternating. The
+       lockdetect_bench row is not built yet.
+   * - DR8
+     - The sink's channel charge kicks the shared iref gate line by about 88 mV at each dn
+       pulse. A VCO offset leg on that line makes one period in eight about 9 ps short.
+     - medium
+     - The VCO offset has its own iref mirror leg, low-passed with rppd and cap_cmim well below
+       25 MHz, and each pump gate line carries 0.5 pF or more of cap_cmim.
+     - lock bench prints period_dev_ps and the 80 periods folded by position after the ref edge
+       at every corner.
+   * - DR9
+     - About 215 PSP instances and 325,000 time points make a 6.5 us run take some 14 minutes.
+     - medium
+     - Each lock run is held to 15 minutes of CPU, and the startup run stops at 1.5 us.
+     - lock bench prints its accepted points and CPU seconds. CI's log shows each run's time.
+
+Second review
+-------------
+
+A second reading of the plan against the specification found four more cases. Each held for the
+plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The binding rows were to be measured on the schematic core, with the extracted core used
+       only for the model. Layout adding 3 fF per ring node at the slow corner moves the lock
+       point from 0.75 V to about 0.88 V, past the 0.8 V limit, while every row still passes.
+     - high
+     - Once the core is drawn, its cells get their layout in the sign-off configuration, so the
+       lock, vco, droop, startup and model benches simulate the extracted netlist built from
+       source in CI, and the run fails when that netlist is missing.
+     - Not built yet: the core is not drawn (pending).
+   * - R2
+     - power_uw counted only the transistor blocks, since d_cosim draws no current. Blocks at
+       420 uW and a detector at 140 uW make 560 uW, and the row still passed.
+     - medium
+     - power_uw is the simulated supply power plus the detector's power. Until the detector's
+       flow reports its power at 200 MHz with in-lock activity, its 150 uW budget ceiling is
+       added in its place.
+     - lock bench at tt prints power_analog_uw, detector_allowance_uw and power_uw. The flow's
+       report is not built yet (pending).
+   * - R3
+     - The detector runs from clkout, which reaches 250 to 290 MHz while the pump is on and more
+       from a high vctrl. A flow constrained to 5 ns can pass with zero slack while the counters
+       fail at the real clock, and d_cosim runs the RTL without delays.
+     - medium
+     - The detector's flow is constrained to the shortest clkout period that the vco bench
+       measures with vctrl at vdd over all corners (fmax_mhz).
+     - vco bench prints fmax_mhz at every corner. The flow is not built yet (pending).
+   * - R4
+     - vddh ripple reaches vctrl almost one for one between the loop bandwidth and the C2 pole,
+       at about 8 to 11 ps of period per mV. The port table set no ripple limit and the lock
+       bench had a clean vddh, so a user with 10 mV of rail ripple gets about 80 ps against
+       30 ps.
+     - medium
+     - The port table allows 0.5 mV peak-to-peak of vddh ripple from 0.1 to 20 MHz, and the lock
+       bench applies it as a tone at 3 MHz, where it reaches vctrl almost unattenuated.
+     - lock bench at every corner, through period_dev_ps and ripple_mv. No other tone frequency
+       is run yet (pending).
+
+Changes after the review
+------------------------
+
+The first closed-loop runs changed the loop filter. This change has not yet been through a review
+by readers outside the work, and signoff/pending says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - In lock at tt, vctrl showed spikes of about +0.6 mV and -0.7 mV within 300 ps of each
+       reference edge, from the turn-on transients of the source-switched legs landing on the
+       2.4 pF C2. The control ripple read 1.56 mV against the 1 mV limit with a 0.5 mV vddh tone,
+       and 0.67 mV with a clean vddh.
+     - high
+     - R2 (2 kohm rppd) and C3 (0.5 pF cap_cmim) at the pump output form a pole near 190 MHz, so
+       the transients reach C2 averaged over about 1 ns. In-phase ripple in the pumppfd bench fell
+       from 0.43 mV to 0.04 mV at tt. The pole costs under 1 deg of margin at 1.9 MHz.
+     - pumppfd prints ripple_inphase_mv at every corner; the lock bench prints ripple_mv.

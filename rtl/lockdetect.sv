@@ -1,0 +1,122 @@
+`timescale 1ns/1ps
+
+// Lock detector of the PLL, clocked by the output clock. After synchronising
+// ref and fb, each reference cycle is judged one clk cycle after its ref edge
+// and is good when an fb edge came within one clk cycle of it, on either side.
+// A miss is also counted when no ref edge comes for 12 clk cycles or when fb
+// rises twice with no ref edge in between, so lock drops when ref or fb stops.
+// Sixteen good cycles in a row assert lock and two misses in a row clear it.
+
+// During acquisition the VCO can run this clock at up to 430 MHz (vctrl at vdd,
+// fast corner), so synthesis must be constrained to 2.3 ns and not to the 5 ns
+// of lock.
+module lockdetect (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic ref_in,
+  input  logic fb_in,
+  output logic lock
+);
+
+  localparam int RefTimeout = 12;
+  localparam int LockCount = 16;
+  localparam int AgeWidth = $clog2(RefTimeout);
+  localparam int RunWidth = $clog2(LockCount);
+
+  logic [2:0] ref_pipe, fb_pipe;
+  logic ref_edge, fb_edge;
+  logic ref_edge_last;
+  logic [1:0] fb_edge_last;
+  logic [AgeWidth-1:0] ref_age;
+  logic ref_absent;
+  logic double_pending;
+  logic [RunWidth-1:0] good_run;
+  logic missed;
+  logic ref_timeout, fb_double, judged, window, good, miss;
+
+  // Synchronisers and edge detectors
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      ref_pipe <= '0;
+      fb_pipe <= '0;
+    end else begin
+      ref_pipe <= {ref_pipe[1:0], ref_in};
+      fb_pipe <= {fb_pipe[1:0], fb_in};
+    end
+
+  assign ref_edge = ref_pipe[1] & ~ref_pipe[2];
+  assign fb_edge = fb_pipe[1] & ~fb_pipe[2];
+
+  // Edge history
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      ref_edge_last <= 1'b0;
+      fb_edge_last <= '0;
+    end else begin
+      ref_edge_last <= ref_edge;
+      fb_edge_last <= {fb_edge_last[0], fb_edge};
+    end
+
+  // Signed distance of -1, 0 or +1 clk cycles
+  assign judged = ref_edge_last;
+  assign window = fb_edge_last[1] | fb_edge_last[0] | fb_edge;
+
+  // Reference timeout
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      ref_age <= '0;
+    else if (ref_edge || ref_timeout)
+      ref_age <= '0;
+    else
+      ref_age <= ref_age + 1'b1;
+
+  assign ref_timeout = !ref_edge && ref_age == AgeWidth'(RefTimeout - 1);
+
+  // Two fb edges without a ref edge
+  // Each fb edge is checked one cycle late, so a ref edge that follows it by
+  // one clk cycle still counts. Without that, a distance alternating between
+  // -1 and 0 would read as a miss.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      ref_absent <= 1'b0;
+    else if (fb_edge_last[0])
+      ref_absent <= 1'b1;
+    else if (ref_edge)
+      ref_absent <= 1'b0;
+
+  assign fb_double = fb_edge_last[0] && ref_absent && !ref_edge;
+
+  // An fb edge more than one cycle early trips both rules, so the judgement
+  // that follows a counted fb miss is not counted again. One displaced fb edge
+  // then costs one miss, as a late one does.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      double_pending <= 1'b0;
+    else if (fb_double)
+      double_pending <= 1'b1;
+    else if (judged)
+      double_pending <= 1'b0;
+
+  assign miss = (judged && !window && !double_pending) || ref_timeout || fb_double;
+  assign good = judged && window && !miss;
+
+  // Lock state
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      good_run <= '0;
+      missed <= 1'b0;
+      lock <= 1'b0;
+    end else if (miss) begin
+      good_run <= '0;
+      missed <= 1'b1;
+      if (missed)
+        lock <= 1'b0;
+    end else if (good) begin
+      missed <= 1'b0;
+      if (good_run == RunWidth'(LockCount - 1))
+        lock <= 1'b1;
+      else
+        good_run <= good_run + 1'b1;
+    end
+
+endmodule

@@ -1,0 +1,23 @@
+* nostarve analog top: pfd, charge pump, loop filter, core and divider
+.include core.spice
+
+.subckt nostarve ref rst_n iref clkout fb vdd vddh vss
+xpfd ref fb rst_n up_n dn vdd vss pfd
+xcp up_n dn iref ioff cp vdd vss chargepump
+xlf cp vctrl vc1 vddh vss loopfilter
+xcore vctrl ioff rst_n clkout div2 vdd vss core
+
+* divide by 4 after the core's first stage, each dff toggling on its own qb
+xdiv4 div2 div4b rst_n div4 div4b vdd vss dff
+xdiv8 div4 fbb rst_n fb fbb vdd vss dff
+
+* wire loads, estimated for a 60 x 250 um filter beside a 40 x 40 um core
+xwvctrl vctrl vss cparasitic C=25f
+xwcp cp vss cparasitic C=5f
+xwioff ioff vss cparasitic C=10f
+xwup up_n vss cparasitic C=5f
+xwdn dn vss cparasitic C=5f
+xwfb fb vss cparasitic C=10f
+xwdiv2 div2 vss cparasitic C=3f
+xwdiv4 div4 vss cparasitic C=3f
+.ends nostarve

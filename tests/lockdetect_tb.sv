@@ -1,0 +1,281 @@
+`timescale 1ns/1ps
+
+// Self-checking testbench of the lock detector
+module lockdetect_tb;
+
+  logic clk = 1'b0;
+  logic rst_n;
+  logic ref_in = 1'b0;
+  logic fb_in = 1'b0;
+  logic lock;
+
+  int failures = 0;
+  bit must_hold = 1'b0;
+  realtime last_ref_rise;
+  realtime last_fb_rise;
+
+  lockdetect dut (.clk, .rst_n, .ref_in, .fb_in, .lock);
+
+  // clk rises at 2.5 ns plus multiples of 5 ns, and ref rises 10 ns into each
+  // 40 ns cycle, so an fb edge inside (7.5, 12.5] ns lands on the same clk
+  // edge as ref, one at 7 ns is one cycle ahead, one at 13 ns one behind.
+  real clk_half = 2.5;
+  always #(clk_half) clk = ~clk;
+
+  // One reference cycle of 40 ns, fb offset in ns from the ref edge
+  task automatic cycle(input real fb_offset, input bit ref_run = 1'b1, input bit fb_run = 1'b1);
+    fork
+      begin
+        #10;
+        if (ref_run) begin
+          ref_in = 1'b1;
+          last_ref_rise = $realtime;
+        end
+        #20;
+        if (ref_run) ref_in = 1'b0;
+        #10;
+      end
+      begin
+        #(10.0 + fb_offset);
+        if (fb_run) begin
+          fb_in = 1'b1;
+          last_fb_rise = $realtime;
+        end
+        #20;
+        if (fb_run) fb_in = 1'b0;
+        #(10.0 - fb_offset);
+      end
+    join
+  endtask
+
+  always @(negedge lock)
+    if (must_hold) begin
+      failures++;
+      $display("FAIL lock fell at %0t while it must hold", $realtime);
+    end
+
+  task automatic cycles(input int count, input real fb_offset);
+    repeat (count) cycle(fb_offset);
+  endtask
+
+  task automatic expect_lock(input logic value, input string what);
+    if (lock !== value) begin
+      failures++;
+      $display("FAIL %s: lock is %b at %0t, expected %b", what, lock, $realtime, value);
+    end
+  endtask
+
+  // Sixteen good cycles and not fifteen
+  task automatic acquire(input real fb_offset, input string what);
+    cycles(15, fb_offset);
+    expect_lock(1'b0, {what, ", after 15 cycles"});
+    cycle(fb_offset);
+    expect_lock(1'b1, {what, ", after 16 cycles"});
+    must_hold = 1'b1;
+    cycles(20, fb_offset);
+    must_hold = 1'b0;
+    expect_lock(1'b1, {what, ", held"});
+  endtask
+
+  task automatic acquire_alternating(input real first, input real second, input string what);
+    repeat (7) begin
+      cycle(first);
+      cycle(second);
+    end
+    cycle(first);
+    expect_lock(1'b0, {what, ", after 15 cycles"});
+    cycle(second);
+    expect_lock(1'b1, {what, ", after 16 cycles"});
+    must_hold = 1'b1;
+    repeat (10) begin
+      cycle(first);
+      cycle(second);
+    end
+    must_hold = 1'b0;
+    expect_lock(1'b1, {what, ", held"});
+  endtask
+
+  task automatic restart;
+    rst_n = 1'b0;
+    ref_in = 1'b0;
+    fb_in = 1'b0;
+    #1;
+    expect_lock(1'b0, "in reset");
+    #39;
+    rst_n = 1'b1;
+    cycle(0.0, 1'b0, 1'b0);
+  endtask
+
+  // Time from the last ref or fb edge until lock falls
+  task automatic expect_drop(input realtime since, input string what,
+                             input real earliest = 0.0, input real latest = 120.0);
+    while (lock === 1'b1 && $realtime < since + latest + 40.0) #1;
+    if (lock !== 1'b0 || $realtime > since + latest || $realtime < since + earliest) begin
+      failures++;
+      $display("FAIL %s: lock is %b %0.1f ns after the last edge, expected a fall in %0.0f to %0.0f ns",
+               what, lock, $realtime - since, earliest, latest);
+    end else
+      $display("%s: lock fell %0.1f ns after the last edge", what, $realtime - since);
+  endtask
+
+  int seed = 7;
+
+  initial begin
+    $timeformat(-9, 1, " ns", 0);
+
+    // Reset
+    restart();
+    expect_lock(1'b0, "idle after reset");
+
+    // Locking at each distance
+    acquire(0.3, "fb in phase");
+    restart();
+    acquire(-3.0, "fb one cycle ahead");
+    restart();
+    acquire(3.0, "fb one cycle behind");
+    restart();
+    acquire_alternating(0.0, -3.0, "fb alternating in phase and ahead");
+    restart();
+    acquire_alternating(0.0, 3.0, "fb alternating in phase and behind");
+    restart();
+    acquire_alternating(-3.0, 3.0, "fb alternating ahead and behind");
+    restart();
+    repeat (16) cycle(3.0 * ($unsigned($random(seed)) % 3) - 3.0);
+    expect_lock(1'b1, "fb at random distances of one cycle or less");
+    must_hold = 1'b1;
+    cycles(100, 0.0);
+    repeat (100) cycle(3.0 * ($unsigned($random(seed)) % 3) - 3.0);
+    must_hold = 1'b0;
+    expect_lock(1'b1, "random distances held");
+
+    // Distance of two cycles is a miss
+    must_hold = 1'b1;
+    cycle(8.0);
+    cycle(0.0);
+    cycle(-8.0);
+    cycle(0.0);
+    must_hold = 1'b0;
+    expect_lock(1'b1, "single misses at +2 and -2");
+    cycle(8.0);
+    cycle(-8.0);
+    expect_lock(1'b0, "two misses at +2 and -2");
+
+    // Acquisition restarts after a miss
+    restart();
+    cycles(10, 0.0);
+    cycle(0.0, 1'b1, 1'b0);
+    cycles(15, 0.0);
+    expect_lock(1'b0, "15 good cycles after a miss");
+    cycle(0.0);
+    expect_lock(1'b1, "16 good cycles after a miss");
+
+    // One missing fb edge holds lock, two drop it
+    must_hold = 1'b1;
+    cycle(0.0, 1'b1, 1'b0);
+    cycles(1, 0.0);
+    must_hold = 1'b0;
+    expect_lock(1'b1, "one fb edge missing");
+    cycles(3, 0.0);
+    cycle(0.0, 1'b1, 1'b0);
+    cycle(0.0, 1'b1, 1'b0);
+    expect_lock(1'b0, "two fb edges missing");
+
+    // ref stopped high
+    restart();
+    acquire(0.0, "before ref stops high");
+    fork
+      repeat (6) cycle(0.0, 1'b0, 1'b1);
+      begin
+        #10.1;
+        ref_in = 1'b1;
+        last_ref_rise = $realtime;
+      end
+    join_any
+    expect_drop(last_ref_rise, "ref stopped high");
+    wait fork;
+
+    // ref stopped low
+    restart();
+    acquire(0.0, "before ref stops low");
+    fork
+      repeat (6) cycle(0.0, 1'b0, 1'b1);
+      expect_drop(last_ref_rise, "ref stopped low");
+    join
+
+    // ref and fb stopped, so only two timeouts of 12 clk cycles drop lock
+    restart();
+    acquire(0.0, "before ref and fb stop");
+    fork
+      repeat (6) cycle(0.0, 1'b0, 1'b0);
+      expect_drop(last_ref_rise, "ref and fb stopped", 125.0, 140.0);
+    join
+
+    // fb stopped low and high
+    restart();
+    acquire(0.0, "before fb stops low");
+    fork
+      repeat (6) cycle(0.0, 1'b1, 1'b0);
+      expect_drop(last_fb_rise, "fb stopped low");
+    join
+    restart();
+    acquire(0.0, "before fb stops high");
+    fork
+      repeat (6) cycle(0.0, 1'b1, 1'b0);
+      begin
+        #10.1;
+        fb_in = 1'b1;
+        last_fb_rise = $realtime;
+        expect_drop(last_fb_rise, "fb stopped high");
+      end
+    join
+
+    // Reset in lock
+    restart();
+    acquire(0.0, "before reset in lock");
+    #17.3;
+    rst_n = 1'b0;
+    #0.1;
+    expect_lock(1'b0, "asynchronous reset in lock");
+    #22.6;
+    rst_n = 1'b1;
+    acquire(0.0, "relock after reset");
+
+    // No lock off frequency
+    restart();
+    fork
+      begin
+        clk_half = 1.0;
+        repeat (40) cycle(0.0, 1'b1, 1'b0);
+      end
+      forever begin
+        repeat (4) @(posedge clk);
+        fb_in = ~fb_in;
+      end
+    join_any
+    disable fork;
+    expect_lock(1'b0, "clk at 500 MHz, fb at clk/8");
+    clk_half = 2.5;
+    restart();
+    fork
+      begin
+        clk_half = 2.5 * 1.06;
+        repeat (40) cycle(0.0, 1'b1, 1'b0);
+      end
+      forever begin
+        repeat (4) @(posedge clk);
+        fb_in = ~fb_in;
+      end
+    join_any
+    disable fork;
+    expect_lock(1'b0, "clk period 6% long, fb at clk/8");
+    clk_half = 2.5;
+    fb_in = 1'b0;
+
+    if (failures == 0)
+      $display("PASS");
+    else
+      $fatal(1, "FAIL %0d checks", failures);
+    $finish;
+  end
+
+endmodule
