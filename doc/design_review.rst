@@ -145,8 +145,9 @@ plan as written.
 Changes after the review
 ------------------------
 
-The first closed-loop runs changed the loop filter. This change has not yet been through a review
-by readers outside the work, and signoff/pending says so.
+The first closed-loop runs (signoff sim of the lock bench on schematics) changed the loop
+filter. This change has not yet been through a review by readers outside the work, and
+signoff/pending says so.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each failure met while building nostarve, with its cause and fix.
+Each failure met while building nostarve, with its cause and fix. The figures come from
+single-bench runs (signoff sim, or plain ngspice on a copy of a run folder) made while building,
+on schematics.
 
 Ring frequency read 7% high
 ---------------------------
