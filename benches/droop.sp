@@ -9,7 +9,8 @@ vhv vddh 0 {vddh}
 iref vdd iref 10u
 
 * pfd held in reset, so the pump stays off while ref keeps running
-vrst rst_n 0 0
+vrst rstgen 0 0
+rrst rstgen rst_n 200
 vref refgen 0 pulse(0 {vdd} 10n 100p 100p 19.9n 40n)
 rref refgen ref 200
 vfb fbgen 0 pulse(0 {vdd} 12n 100p 100p 19.9n 40n)

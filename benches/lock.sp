@@ -21,7 +21,9 @@ iref vdd iref pwl(0 0 20n 10u)
 vref refgen 0 pulse(0 {vdd} 50n 100p 100p 19.9n 40n)
 rref refgen ref 200
 
-vrst rst_n 0 pwl(0 0 40n 0 40.1n {vdd})
+* reset from system logic, through 200 ohm
+vrst rstgen 0 pwl(0 0 40n 0 40.1n {vdd})
+rrst rstgen rst_n 200
 
 xdut ref rst_n iref clkout fb vdd vddh 0 nostarve
 xload clkout 0 cap_cmim w=11.5e-6 l=11.5e-6

@@ -23,7 +23,8 @@
 .param vc=0.5 cbig=1
 vdd vdd 0 {vdd}
 vctl vctrl 0 {vc} ac 1
-vrst rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
+vrst rstgen 0 pwl(0 0 2n 0 2.1n {vdd})
+rrst rstgen rst_n 200
 iref vdd iref 10u
 cload clkout 0 200f
 xcp vdd 0 iref ioff vctrl vdd 0 chargepump

@@ -6,9 +6,23 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 vhv vddh 0 {vddh}
-vrst rst_n 0 {vdd}
+vrst rstgen 0 {vdd}
+rrst rstgen rst_n 200
 ibias 0 iref dc 10u
-voff ioff 0 {vdd-0.5}
+
+* the vco's bias section loads the offset leg and vctrl as in the PLL, with the
+* sizes of the vco schematic (keep them equal); the ring is left out, since it
+* would double the CPU time of the 30 mismatch samples
+xmin ioff vctrl src vss sg13_lv_nmos w=3u l=1u ng=1 m=1
+xrs src vss vss rppd w=1.0e-6 l=75.0e-6 m=1 b=0
+xmpd ioff ioff vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+xmpm vbn ioff vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+xmnd vbn vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
+* gates of the five pmos and five nmos starve devices
+xmps vdd ioff vdd vdd sg13_lv_pmos w=20u l=1u ng=5 m=1
+xmns vss vbn vss vss sg13_lv_nmos w=10u l=1u ng=5 m=1
+cwp ioff 0 3f
+cwn vbn 0 3f
 
 * ref and fb, in phase for four cycles, then fb 3 ns late and 3 ns early to read Icp
 vref refsrc 0 pulse(0 {vdd} 10n 100p 100p 19.9n 40n)

@@ -16,7 +16,8 @@ vref refgen 0 pulse(0 {vdd} 150n 100p 100p 19.9n 40n)
 rref refgen ref 200
 
 * power-on reset released 50 ns after the ramp
-vrst rst_n 0 pwl(0 0 150n 0 150.1n {vdd})
+vrst rstgen 0 pwl(0 0 150n 0 150.1n {vdd})
+rrst rstgen rst_n 200
 
 xdut ref rst_n iref clkout fb vdd vddh 0 nostarve
 xload clkout 0 cap_cmim w=11.5e-6 l=11.5e-6

@@ -3,13 +3,18 @@
 
 .param vc=0
 vdd vdd 0 {vdd}
-vctl vctrl 0 {vc}
-vrst rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
+vhv vddh 0 {vddh}
+vrst rstgen 0 pwl(0 0 2n 0 2.1n {vdd})
+rrst rstgen rst_n 200
+
+* vctrl set at the pump output, so the ring's kickback meets the loop filter
+vctl vset 0 {vc}
+xlf vset vctrl vc1 vddh 0 loopfilter
 iref vdd iref 10u
 cload clkout 0 200f
 
 * pump held off, only its offset leg pulls from the vco bias
-xcp vdd 0 iref ioff vctrl vdd 0 chargepump
+xcp vdd 0 iref ioff vset vdd 0 chargepump
 xcore vctrl ioff rst_n clkout div2 vdd 0 core
 
 * kick the ring out of its balanced operating point

@@ -128,7 +128,7 @@ C {lab_pin.sym} 1660 510 0 1 {name=l86 lab=u_s1}
 C {lab_pin.sym} 1660 570 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1660 540 0 1 {name=l88 lab=vss}
 T {NAND3 n 1.0 (stack of 3)
-p 0.75} 1220 595 0 0 0.15 0.15 {}
+p 1.0} 1220 595 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 840 0 0 {name=M7p0 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 840 0 0 {name=l89 lab=fbb}
 C {lab_pin.sym} 220 870 0 1 {name=l90 lab=fa}
@@ -259,7 +259,9 @@ C {lab_pin.sym} 720 1380 0 0 {name=l189 lab=fbl}
 C {lab_pin.sym} 760 1350 0 1 {name=l190 lab=x_s2}
 C {lab_pin.sym} 760 1410 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 760 1380 0 1 {name=l192 lab=vss}
-T {NAND4 n 1.25 (stack of 4) p 0.75} 140 1435 0 0 0.15 0.15 {}
+T {NAND4 n 2.5 (stack of 4) p 1.0:
+wide n to offset the
+four-high stack} 140 1435 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 1260 0 0 {name=M12p0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 1260 0 0 {name=l193 lab=x}
 C {lab_pin.sym} 940 1290 0 1 {name=l194 lab=xn}
@@ -280,16 +282,21 @@ C {lab_pin.sym} 1080 1380 0 0 {name=l205 lab=rst_n}
 C {lab_pin.sym} 1120 1350 0 1 {name=l206 lab=xn_s0}
 C {lab_pin.sym} 1120 1410 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 1120 1380 0 1 {name=l208 lab=vss}
-T {rst_n holds both
-flip-flops reset} 860 1435 0 0 0.15 0.15 {}
+T {NAND2 with rst_n, n 2.0 p 4.0:
+drives the delay R; rst_n low
+holds both flip-flops reset} 860 1435 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1280 1320 0 0 {name=R1 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 1290 0 1 {name=l209 lab=xn}
 C {lab_pin.sym} 1280 1350 0 1 {name=l210 lab=xr}
-T {Reset delay R} 1220 1365 0 0 0.15 0.15 {}
+T {Reset delay R, 20 sq,
+about 5 kohm} 1220 1365 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1460 1350 0 0 {name=C1 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {lab_pin.sym} 1460 1320 0 1 {name=l211 lab=xr}
 C {lab_pin.sym} 1460 1380 0 1 {name=l212 lab=vss}
-T {Reset delay C} 1400 1395 0 0 0.15 0.15 {}
+T {Reset delay C, 13 fF: with R
+and the xd gate, an RC of
+about 100 ps in the 270 ps
+reset window at tt} 1400 1395 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 1260 0 0 {name=M13p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1260 0 0 {name=l213 lab=xr}
 C {lab_pin.sym} 1660 1290 0 1 {name=l214 lab=xd}
@@ -300,7 +307,10 @@ C {lab_pin.sym} 1620 1380 0 0 {name=l217 lab=xr}
 C {lab_pin.sym} 1660 1350 0 1 {name=l218 lab=xd}
 C {lab_pin.sym} 1660 1410 0 1 {name=l219 lab=vss}
 C {lab_pin.sym} 1660 1380 0 1 {name=l220 lab=vss}
-T {Drives four gates} 1580 1435 0 0 0.15 0.15 {}
+T {xd inverter p 3.0 n 1.5:
+drives four gates} 1580 1435 0 0 0.15 0.15 {}
+T {p 0.5 n 0.4: light load on u,
+like the pass gate on d} 140 1580 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1680 0 0 {name=M14p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 1680 0 0 {name=l221 lab=u}
 C {lab_pin.sym} 220 1710 0 1 {name=l222 lab=ub}
@@ -321,8 +331,9 @@ C {lab_pin.sym} 360 1800 0 0 {name=l233 lab=ub}
 C {lab_pin.sym} 400 1770 0 1 {name=l234 lab=up_n}
 C {lab_pin.sym} 400 1830 0 1 {name=l235 lab=vss}
 C {lab_pin.sym} 400 1800 0 1 {name=l236 lab=vss}
-T {Drivers n 1.0 p 2.0: switch
-gates and 5 fF of wire} 320 1855 0 0 0.15 0.15 {}
+T {Drivers p 2.0, n 1.0 on up_n
+and n 1.5 on dn: switch gates
+and 5 fF of wire} 320 1855 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 1680 0 0 {name=M16p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1680 0 0 {name=l237 lab=vss}
 C {lab_pin.sym} 580 1710 0 1 {name=l238 lab=dp}

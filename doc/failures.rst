@@ -31,6 +31,15 @@ Its .save line, meant to keep the transient runs small, also hid the noise vecto
 reported the empty save as a failed analysis. The deck now keeps every node. Its transients are
 short, so the cost is small.
 
+Phase-noise search divided by zero
+----------------------------------
+
+The secant search for the 200 MHz point in the phase-noise deck never took its convergence
+branch, kept stepping after it had converged, and stopped on a division by zero once two runs
+gave the same frequency. Its test on the frequency error never came out true inside ngspice's
+control loop, for a reason that was not pinned down. The search now takes five secant steps, skips a step whose frequency change is
+under 1 kHz, and reads Kv over 20 mV around the last point.
+
 Lock run far over its CPU budget
 --------------------------------
 

@@ -126,8 +126,8 @@ spice/core.spice holds the vco, the outbuf and the first dff, and spice/pll.spic
 |---|---|---|
 | lock | whole PLL from 0 V control, detector in the loop through d_cosim, 6.5 us | lock_us, spe_ps, ripple_mv, period_dev_ps, power_uw, slips, slip_last_us, flag_us, fold_p0_ps to fold_p7_ps, hv_vgs_v, points, cpu_s |
 | startup | whole PLL, vddh present, vdd and iref ramp in 100 ns, 1.5 us | first_fb_ns, hv_over_3p3_ns |
-| vco | core with 200 fF, vctrl from 0 V to vdd | vctrl_200_v, kv_mhz_per_v, f0_mhz, fmax_mhz, div2_fmax_mhz |
-| pumppfd | pfd, pump and filter with in-phase inputs, 30 mismatch samples at tt | spe_ps, up and down charge inside and after the reset window, t_rst_ps |
+| vco | core with 200 fF, vctrl set through the loop filter from 0 V to vdd | vctrl_200_v, kv_mhz_per_v, f0_mhz, fmax_mhz, div2_fmax_mhz |
+| pumppfd | pfd, pump and filter with in-phase inputs, the vco's bias section as load, 30 mismatch samples at tt | spe_ps, up and down charge inside and after the reset window, t_rst_ps |
 | droop | pump held off by reset at 0.45 V, 1 us | droop_mv, leakage_na |
 | pnoise | .noise of one biased ring stage, an estimate | pn_1mhz_dbc |
 
