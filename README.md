@@ -25,29 +25,29 @@ lockdetect (SystemVerilog): ref, fb, clkout, rst_n ─► lock
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit 7947c5b on
+Every figure below comes from one run of .ci/run on a clean clone of commit 38399d5 on
 2026-12-23, which ended in SIGNOFF OPEN. All of them are measured on schematics with estimated
 wire loads, since the core is not drawn yet. pn_1mhz_dbc is an estimate from .noise.
 
 | Figure | Limit | tt 1.2 V 27 C | ss 1.08 V -40 C | ff 1.32 V 85 C | From |
 |---|---|---|---|---|---|
 | lock_us | at most 4 us | 1.91 | 2.31 | 1.95 | schematic, lock bench |
-| spe_ps | -100 to 100 ps | -32.4 | -35.0 | -35.2 | schematic, lock bench |
-| spe_ps, 30 mismatch samples (3 sigma) | -100 to 100 ps | 41.6 | | | schematic, pumppfd bench |
-| ripple_mv | at most 1 mV | 0.744 | 0.601 | 0.720 | schematic, lock bench, 0.5 mV vddh tone |
-| period_dev_ps | at most 30 ps | 12.7 | 7.0 | 10.3 | schematic, lock bench, 0.5 mV vddh tone |
+| spe_ps | -100 to 100 ps | -31.9 | -35.9 | -36.2 | schematic, lock bench |
+| spe_ps, 30 mismatch samples (3 sigma) | -100 to 100 ps | 38.6 | | | schematic, pumppfd bench |
+| ripple_mv | at most 1 mV | 0.646 | 0.730 | 0.725 | schematic, lock bench, 0.5 mV vddh tone |
+| period_dev_ps | at most 30 ps | 11.6 | 7.9 | 9.5 | schematic, lock bench, 0.5 mV vddh tone |
 | power_uw | at most 500 uW at tt | 361 | 327 | 430 | schematic, lock bench, with the detector's 150 uW budget added |
 | vctrl_200_v | 0.3 to 0.8 V | 0.435 | 0.590 | 0.450 | schematic, vco bench |
-| kv_mhz_per_v | 250 to 450 (design target) | 364 | 298 | 370 | schematic, vco bench |
+| kv_mhz_per_v | 250 to 450 (design target) | 364 | 300 | 370 | schematic, vco bench |
 | f0_mhz | 110 to 140 at tt (design target) | 134 | 127 | 108 | schematic, vco bench |
 | fmax_mhz | | 377 | 267 | 428 | schematic, vco bench |
 | droop_mv | at most 0.5 mV | 0.006 | 0.0001 | 0.066 | schematic, droop bench |
 | first_fb_ns | at most 1000 ns | 166 | 233 | 193 | schematic, startup bench |
 | pn_1mhz_dbc | -95 dBc/Hz (stretch) | -87.8 | -83.5 | -88.7 | schematic, pnoise bench, estimate |
 
-The same run measured the pump's up tail 0.70, 0.72 and 0.52 fC above its down tail at tt, ss and
-ff (the design allows 1 fC), and a reset window of 273, 400 and 203 ps. Each lock run took 724 to
-783 s of CPU. At ff the start from 0 V control puts more than 3.3 V across the hv gate oxide for
+The same run measured the pump's up tail 0.69, 0.72 and 0.51 fC above its down tail at tt, ss and
+ff (the design allows 1 fC), and a reset window of 273, 400 and 203 ps. Each lock run took 721 to
+770 s of CPU. At ff the start from 0 V control puts more than 3.3 V across the hv gate oxide for
 842 ns, since vddh is 3.6 V and vc1 starts at 0 V.
 
 The phase-noise stretch figure is missed at every corner. The bias chain's noise, referred to
