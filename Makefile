@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := pfd chargepump loopfilter vco outbuf dff
+CELLS := pfd chargepump loopfilter vcobias vcostage vcoload outbuf dff
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)

@@ -31,13 +31,11 @@ xcp vdd 0 iref ioff vctrl vdd 0 chargepump
 xcore vctrl ioff rst_n clkout div2 vdd 0 core
 .ic v(xcore.xvco.n1)=0
 
-* stage A: one ring stage as drawn in the vco schematic (keep the sizes equal), its
-* starve gates on the real bias lines; the sense sources split Ip and In
+* stage A: one ring stage slice with its node load, its starve gates on the real
+* bias lines; the sense sources split Ip and In
 vpa vdd spa 0
-xpsa spa_d ioff spa vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-xpwa ya ina spa_d vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1
-xnwa ya ina sna_d 0 sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
-xnsa sna_d xcore.xvco.vbn sna 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xsa ina ya ioff xcore.xvco.vbn spa sna vcostage
+xla ya loada vdd 0 vcoload
 vna sna 0 0
 
 * the input self-biases at the switching point and is held quiet by 1 F, and the
@@ -52,10 +50,8 @@ cgpb gpb vdd {cbig}
 rgnb xcore.xvco.vbn gnb 1meg
 cgnb gnb 0 {cbig}
 vpb vdd spb 0
-xpsb spb_d gpb spb vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-xpwb yb inb spb_d vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1
-xnwb yb inb snb_d 0 sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1
-xnsb snb_d gnb snb 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xsb inb yb gpb gnb spb snb vcostage
+xlb yb loadb vdd 0 vcoload
 vnb snb 0 0
 vob yb inb 0
 cbb inb 0 {cbig}
@@ -65,10 +61,10 @@ hsuma suma 0 poly(2) vpa vna 0 1 1
 hsumb sumb 0 poly(2) vpb vnb 0 1 1
 houtb outb 0 vob 1
 
-* rppd check: a resistor of the degeneration's size against an ideal one of the
-* same value, which the control block sets
+* rppd check: a kit resistor against an ideal one of the same value, which the
+* control block sets
 irchk 0 rchk 10u
-xrchk rchk 0 0 rppd w=1.0e-6 l=75.0e-6 m=1 b=0
+xrchk rchk 0 0 rppd w=1.0e-6 l=40.0e-6 m=1 b=0
 irr 0 rr 10u
 rref rr 0 20k
 

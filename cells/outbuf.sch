@@ -9,29 +9,17 @@ C {ipin.sym} 40 -320 0 0 {name=p1 lab=in}
 C {opin.sym} 40 -280 0 0 {name=p2 lab=out}
 C {iopin.sym} 40 -240 0 0 {name=p3 lab=vdd}
 C {iopin.sym} 40 -200 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 -200 0 0 {name=MP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 -200 0 0 {name=l5 lab=in}
-C {lab_pin.sym} 280 -170 0 0 {name=l6 lab=b1}
-C {lab_pin.sym} 280 -230 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 280 -200 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 -100 0 0 {name=MN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 -100 0 0 {name=l9 lab=in}
-C {lab_pin.sym} 280 -130 0 0 {name=l10 lab=b1}
-C {lab_pin.sym} 280 -70 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 280 -100 0 0 {name=l12 lab=vss}
-T {small, it is a ring node load;
-the vco's dummies copy it} 300 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -200 0 0 {name=MP2 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 -200 0 0 {name=l13 lab=b1}
+C {lab_pin.sym} 500 -200 0 0 {name=l13 lab=in}
 C {lab_pin.sym} 540 -170 0 0 {name=l14 lab=b2}
 C {lab_pin.sym} 540 -230 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 540 -200 0 0 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -100 0 0 {name=MN2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 -100 0 0 {name=l17 lab=b1}
+C {lab_pin.sym} 500 -100 0 0 {name=l17 lab=in}
 C {lab_pin.sym} 540 -130 0 0 {name=l18 lab=b2}
 C {lab_pin.sym} 540 -70 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 540 -100 0 0 {name=l20 lab=vss}
-T {x3} 560 -50 0 0 0.2 0.2 {}
+T {x3 the stage load} 560 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -200 0 0 {name=MP3 l=0.13u w=7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 -200 0 0 {name=l21 lab=b2}
 C {lab_pin.sym} 800 -170 0 0 {name=l22 lab=b3}

@@ -15,12 +15,12 @@ L 4 -80 80 -60 80 {}
 B 4 -60 -100 60 100 {}
 B 5 -82.5 -82.5 -77.5 -77.5 {name=vctrl dir=in}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=ioff dir=inout}
-B 5 -82.5 -2.5 -77.5 2.5 {name=out dir=out}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vbn dir=inout}
 B 5 -82.5 37.5 -77.5 42.5 {name=vdd dir=inout}
 B 5 -82.5 77.5 -77.5 82.5 {name=vss dir=inout}
 T {vctrl} -55 -86 0 0 0.2 0.2 {}
 T {ioff} -55 -46 0 0 0.2 0.2 {}
-T {out} -55 -6 0 0 0.2 0.2 {}
+T {vbn} -55 -6 0 0 0.2 0.2 {}
 T {vdd} -55 34 0 0 0.2 0.2 {}
 T {vss} -55 74 0 0 0.2 0.2 {}
 T {@symname} 0 -135 0 0 0.25 0.25 {hcenter=true}
