@@ -12,7 +12,7 @@ CONFIG := signoff/nostarve.toml
 TT := tt_1p20V_27C
 PYTHON ?= python3
 
-.PHONY: all netlist rtl typical corners unit test layout model lockdetect datasheet clean
+.PHONY: all netlist rtl gds typical corners unit test layout model lockdetect datasheet clean
 
 all: netlist rtl
 
@@ -52,8 +52,20 @@ test: netlist rtl unit
 	signoff run $(CONFIG); status=$$?; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
+# Drawn core: one Magic run writes every drawn cell's GDS, then its own sign-off
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS := $(BUILD)/gds
+
+gds: netlist
+	@mkdir -p $(GDS)
+	cd $(GDS) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) < /dev/null > magic.log 2>&1 \
+	  || { tail -30 magic.log; exit 1; }
+
+layout: gds
+	signoff run signoff/nostarve_core.toml
+
 # Parts of the specification not built yet
-layout model lockdetect datasheet:
+model lockdetect datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

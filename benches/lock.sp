@@ -40,11 +40,10 @@ set xtrtol=7
 save time v(ref) v(fb) v(clkout) v(lock) v(xdut.vctrl) v(xdut.vc1) v(vsup) v(vddh) i(vsup) i(vhv)
 run
 
-* figures from ngspice
-meas tran ripple_v pp v(xdut.vctrl) from=6.0u to=6.4u
-meas tran vc1_min min v(xdut.vc1) from=6.0u to=6.4u
+* figures from ngspice; ripple, period deviation and phase error come from the post
+* script, over every 10-cycle window from 1 us after the lock flag
+meas tran vc1_min min v(xdut.vc1) from=5.0u to=6.5u
 meas tran vctrl_lock avg v(xdut.vctrl) from=6.0u to=6.4u
-let ripple_mv = ripple_v*1e3
 let pvdd = -i(vsup)*v(vsup)
 let pvddh = -i(vhv)*v(vddh)
 meas tran pvdd_avg avg pvdd from=6.0u to=6.4u
@@ -58,7 +57,7 @@ let power_uw = power_analog_uw + detector_allowance_uw
 let hv_vgs_v = vddh_v - vc1_min
 let points = length(time)
 rusage trantime
-print ripple_mv power_analog_uw detector_allowance_uw power_uw hv_vgs_v vctrl_lock points
+print power_analog_uw detector_allowance_uw power_uw hv_vgs_v vctrl_lock points
 
 * waveforms for the post script
 let ref = v(ref)

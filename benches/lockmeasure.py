@@ -11,7 +11,7 @@ from bisect import bisect_left, bisect_right
 TARGET_HZ = 200e6
 TOLERANCE = 0.005
 PERIODS_PER_REF = 8
-VECTORS = ("time", "ref", "fb", "clkout", "lock")
+VECTORS = ("time", "ref", "fb", "clkout", "lock", "vctrl")
 
 
 class MeasureError(Exception):
@@ -193,43 +193,77 @@ def slip_times(ref, fb):
     return slips
 
 
-# Lock window
+# In lock
 
-def window_figures(ref, fb, clk, start, stop):
-    edges = [edge for edge in ref if start <= edge < stop]
-    if not edges:
-        raise MeasureError("no ref rising edge in the window")
+def value_at(time, values, when):
+    k = bisect_left(time, when)
+    if k == 0:
+        return values[0]
+    if k == len(time):
+        return values[-1]
+    t0, t1 = time[k - 1], time[k]
+    return values[k] if t1 == t0 else values[k - 1] + (values[k] - values[k - 1]) * (when - t0) / (t1 - t0)
+
+
+def span_pp(time, values, start, stop):
+    """Peak-to-peak of a piecewise linear signal from start to stop."""
+    first, last = bisect_right(time, start), bisect_left(time, stop)
+    inside = list(values[first:last]) + [value_at(time, values, start), value_at(time, values, stop)]
+    return max(inside) - min(inside)
+
+
+def lock_figures(time, vctrl, ref, fb, clk, start, cycles):
+    """Figures in lock from start to the end of the run.
+
+    period_dev_ps and ripple_mv are the worst over every window of `cycles`
+    reference cycles that starts at a ref edge after start and ends inside the run.
+    """
     if not fb:
         raise MeasureError("no fb rising edge in the run")
+    edges = [edge for edge in ref if edge >= start]
+    # A window needs one more reference cycle after it inside the run, which its
+    # last clkout periods reach into.
+    windows = list(range(len(edges) - cycles - 1))
+    if not windows:
+        raise MeasureError(f"no window of {cycles} reference cycles between "
+                           f"{start * 1e6:.4f} us and the end of the run")
+    for k in windows:
+        if bisect_right(clk, edges[k]) + PERIODS_PER_REF * cycles >= len(clk):
+            raise MeasureError(f"fewer than {PERIODS_PER_REF * cycles} clkout periods after "
+                               f"the ref edge at {edges[k] * 1e6:.4f} us")
+    used = edges[:windows[-1] + cycles]
 
     offsets = []
-    for edge in edges:
+    for edge in used:
         k = bisect_left(fb, edge)
         nearest = min(fb[max(k - 1, 0):k + 1], key=lambda f: abs(f - edge))
         offsets.append(nearest - edge)
 
     folds = [[] for _ in range(PERIODS_PER_REF)]
-    for edge in edges:
+    for edge in used:
         first = bisect_right(clk, edge)
-        if first + PERIODS_PER_REF >= len(clk):
-            raise MeasureError(f"fewer than {PERIODS_PER_REF} clkout periods after "
-                               f"the ref edge at {edge * 1e6:.4f} us")
         for k in range(PERIODS_PER_REF):
             folds[k].append(clk[first + k + 1] - clk[first + k])
 
-    # The window's reference cycles give its periods, 80 for 10 cycles. In lock
-    # they run on past stop by up to one reference period.
-    first = bisect_right(clk, edges[0])
-    count = PERIODS_PER_REF * len(edges)
-    if first + count >= len(clk):
-        raise MeasureError(f"fewer than {count} clkout periods after the window's first ref edge")
-    periods = [clk[k + 1] - clk[k] for k in range(first, first + count)]
+    # A window's periods are the 8 clkout periods that follow each of its ref
+    # edges, so they run on past its last ref edge by up to one period.
+    deviation = ripple = 0.0
+    for k in windows:
+        first = bisect_right(clk, edges[k])
+        periods = [clk[n + 1] - clk[n] for n in range(first, first + PERIODS_PER_REF * cycles)]
+        deviation = max(deviation, max(periods) - min(periods))
+        ripple = max(ripple, span_pp(time, vctrl, edges[k], edges[k + cycles]))
 
+    first = bisect_right(clk, used[0])
+    count = PERIODS_PER_REF * len(used)
     return {
         "spe_ps": sum(offsets) / len(offsets) * 1e12,
-        "period_dev_ps": (max(periods) - min(periods)) * 1e12,
+        "period_dev_ps": deviation * 1e12,
+        "ripple_mv": ripple * 1e3,
         **{f"fold_p{k}_ps": sum(fold) / len(fold) * 1e12 for k, fold in enumerate(folds)},
         "freq_mhz": count / (clk[first + count] - clk[first]) * 1e-6,
+        "lock_start_us": start * 1e6,
+        "windows": len(windows),
     }
 
 
@@ -267,12 +301,16 @@ def cpu_seconds(path):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("raw", nargs="?", help="raw file (default $SIGNOFF_DIR/lock.raw)")
-    parser.add_argument("--start", type=float, default=6.0, help="lock window start, us")
-    parser.add_argument("--stop", type=float, default=6.4, help="lock window stop, us")
+    parser.add_argument("--settle", type=float, default=1.0,
+                        help="time from the lock flag to the start of the in-lock figures, us")
+    parser.add_argument("--cycles", type=int, default=10,
+                        help="reference cycles in each window of period_dev_ps and ripple_mv")
     parser.add_argument("--log", help="ngspice log with 'rusage trantime', for cpu_s")
     args = parser.parse_args()
 
     try:
+        if not args.settle >= 0 or args.cycles < 1:
+            raise MeasureError("--settle must be 0 or more and --cycles at least 1")
         path = args.raw
         if path is None:
             if "SIGNOFF_DIR" not in os.environ:
@@ -281,11 +319,6 @@ def main():
         level = supply() / 2
         vectors = read_raw(path)
         time = vectors["time"]
-
-        start, stop = args.start * 1e-6, args.stop * 1e-6
-        if not time[0] <= start < stop <= time[-1]:
-            raise MeasureError(f"window {args.start} to {args.stop} us is empty or outside the run "
-                               f"({time[0] * 1e6:g} to {time[-1] * 1e6:g} us)")
 
         ref = rising_edges(time, vectors["ref"], level)
         fb = rising_edges(time, vectors["fb"], level)
@@ -297,7 +330,11 @@ def main():
         settle = settle_time(ref, clk)
         lock = math.nan if math.isnan(flag) or math.isnan(settle) else max(flag, settle)
         slips = slip_times(ref, fb)
-        window = window_figures(ref, fb, clk, start, stop)
+        if math.isnan(flag):
+            raise MeasureError("the lock flag is not high at the end of the run, so nothing "
+                               "is measured in lock")
+        figures = lock_figures(time, vectors["vctrl"], ref, fb, clk,
+                               flag + args.settle * 1e-6, args.cycles)
         cpu = cpu_seconds(args.log) if args.log else None
     except MeasureError as error:
         sys.exit(f"lockmeasure: {error}")
@@ -307,8 +344,9 @@ def main():
     print(f"freq_settle_us = {settle * 1e6:.5f}")
     print(f"slips = {len(slips)}")
     print(f"slip_last_us = {slips[-1] * 1e6 if slips else 0:.5f}")
-    for name, value in window.items():
-        print(f"{name} = {value:.{5 if name == 'freq_mhz' else 3}f}")
+    for name, value in figures.items():
+        digits = 0 if name == "windows" else 5 if name in ("freq_mhz", "lock_start_us") else 4 if name == "ripple_mv" else 3
+        print(f"{name} = {value:.{digits}f}")
     if cpu is not None:
         print(f"cpu_s = {cpu:.1f}")
 

@@ -1,91 +1,171 @@
-* pfd and charge pump into the loop filter, in-phase inputs, net charge per cycle
+nostarve pump and pfd: net charge per cycle at the loop's own lock point, fb from a toggle dff
+.include $ROOT/spice/core.spice
 .option method=gear reltol=1e-4
-.param vlock=0.6
+.param vc=0.45 rhold=2k run=1 kick=1
 
 * supplies and bias
 vdd vdd 0 {vdd}
-vss vss 0 0
 vhv vddh 0 {vddh}
-vrst rstgen 0 {vdd}
+ibias vdd iref 10u
+vrst rstgen 0 pwl(0 0 2n 0 2.1n {vdd})
 rrst rstgen rst_n 200
-ibias 0 iref dc 10u
 
-* the vco's bias section loads the offset leg and vctrl as in the PLL, with the
-* sizes of the vco schematic (keep them equal); the ring is left out, since it
-* would double the CPU time of the 30 mismatch samples
-xmin ioff vctrl src vss sg13_lv_nmos w=3u l=1u ng=1 m=1
-xrs src vss vss rppd w=1.0e-6 l=75.0e-6 m=1 b=0
-xmpd ioff ioff vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-xmpm vbn ioff vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-xmnd vbn vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
-* gates of the five pmos and five nmos starve devices
-xmps vdd ioff vdd vdd sg13_lv_pmos w=20u l=1u ng=5 m=1
-xmns vss vbn vss vss sg13_lv_nmos w=10u l=1u ng=5 m=1
-cwp ioff 0 3f
-cwn vbn 0 3f
-
-* ref and fb, in phase for four cycles, then fb 3 ns late and 3 ns early to read Icp
-vref refsrc 0 pulse(0 {vdd} 10n 100p 100p 19.9n 40n)
+* ref through 200 ohm with 100 ps edges, into the pfd and the detector's buffer;
+* its 130 ps delay matches the dff's clock to q at tt, so fb arrives nearly in phase
+vref refsrc 0 pulse(0 {vdd*run} 10.13n 100p 100p 19.9n 40n)
 rref refsrc ref 200
-vfb fbsrc 0 pwl(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0
-+ 50n 0 50.1n {vdd} 70n {vdd} 70.1n 0
-+ 90n 0 90.1n {vdd} 110n {vdd} 110.1n 0
-+ 130n 0 130.1n {vdd} 150n {vdd} 150.1n 0
-+ 173n 0 173.1n {vdd} 193n {vdd} 193.1n 0
-+ 207n 0 207.1n {vdd} 227n {vdd} 227.1n 0)
-rfb fbsrc fb 200
+xbref refbuf ref vdd 0 sg13g2_buf_1
+
+* fb from a toggle dff, loaded like the divider's last stage. Its clock edges put fb
+* in phase with ref for three cycles, then 3 ns late and 3 ns early to read Icp.
+vdclk dclksrc 0 pwl(0 0 9.9n 0 10n {vdd*run} 19.9n {vdd*run} 20n 0
++ 29.9n 0 30n {vdd*run} 39.9n {vdd*run} 40n 0
++ 49.9n 0 50n {vdd*run} 59.9n {vdd*run} 60n 0
++ 69.9n 0 70n {vdd*run} 79.9n {vdd*run} 80n 0
++ 89.9n 0 90n {vdd*run} 99.9n {vdd*run} 100n 0
++ 109.9n 0 110n {vdd*run} 119.9n {vdd*run} 120n 0
++ 132.9n 0 133n {vdd*run} 142.9n {vdd*run} 143n 0
++ 149.9n 0 150n {vdd*run} 159.9n {vdd*run} 160n 0
++ 166.9n 0 167n {vdd*run} 176.9n {vdd*run} 177n 0
++ 186.9n 0 187n {vdd*run} 196.9n {vdd*run} 197n 0)
+rdclk dclksrc dclk 200
+xdfb dclk fbb rst_n fb fbb vdd 0 dff
+xbfb fbbuf fb vdd 0 sg13g2_buf_1
+xwfb fb 0 cparasitic C=10f
 
 * pump inputs reach the pfd through links that a pass can open to run one side alone
-xpfd ref fb rst_n upp dnp vdd vss pfd
+xpfd ref fb rst_n upp dnp vdd 0 pfd
 rupl upp up_n 1
 ruph up_n vdd 1e12
 rdnl dnp dn 1
-rdnh dn vss 1e12
-xcp up_n dn iref ioff pout vdd vss chargepump
+rdnh dn 0 1e12
+xcp up_n dn iref ioff pout vdd 0 chargepump
 vsense pout cp 0
-xlf cp vctrl vc1 vddh vss loopfilter
+xlf cp vctrl vc1 vddh 0 loopfilter
+
+* the core loads vctrl and the offset leg as in the loop, and finds the lock point.
+* Its ring is kicked only for the search; in the pump runs it rests balanced, which
+* loads vctrl and ioff with the same DC currents at a fraction of the CPU time.
+xcore vctrl ioff rst_n clkout div2 vdd 0 core
+cload clkout 0 200f
+vkick kickg 0 pulse(0 {vdd*kick} 4n 50p 50p 0.5n 1)
+xkick xcore.xvco.dummy1 kickg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 * wire loads as placed at the top level
-cwup up_n 0 5f
-cwdn dn 0 5f
-cwvc vctrl 0 25f
-cwcp cp 0 5f
+xwup up_n 0 cparasitic C=5f
+xwdn dn 0 cparasitic C=5f
+xwvctrl vctrl 0 cparasitic C=25f
+xwcp cp 0 cparasitic C=5f
+xwioff ioff 0 cparasitic C=10f
 
-.ic v(cp)={vlock} v(vctrl)={vlock} v(vc1)={vlock}
+* the lock point search holds cp through rhold with ref and the dff clock quiet;
+* the pump runs open it
+vhold hold 0 {vc}
+rhold hold cp {rhold}
+.ic v(cp)={vc} v(vctrl)={vc} v(vc1)={vc}
 
 .control
 set num_threads=1
-save vsense#branch up_n dn vctrl vdd
+save vsense#branch up_n dn vctrl vdd ref fb clkout cp
+setplot const
+let target = 200e6
+let settle = 20e-9
+op
+let vs = v(vdd)
+set vtext = "$&vs"
+setplot const
+destroy all
+let vsup = $vtext
+let half = vsup / 2
+
+* lock point: secant search for 200 MHz from two guesses
+alterparam run=0
+let vrun = vector(5) * 0
+let frun = vector(5) * 0
+let vrun[0] = 0.35
+let vrun[1] = 0.55
+let k = 0
+while k < 5
+  let vnow = vrun[k]
+  alterparam vc=$&vnow
+  reset
+  tran 100p 70n
+  meas tran ta when v(clkout)=$&half rise=1 td=$&settle
+  meas tran tb when v(clkout)=$&half rise=5 td=$&settle
+  let fnow = 4 / (tb - ta)
+  set ftext = "$&fnow"
+  setplot const
+  destroy all
+  let frun[k] = $ftext
+  echo "search vctrl $&vnow V f $ftext Hz"
+  if k >= 1
+    if k < 4
+      let step = frun[k] - frun[k - 1]
+      if abs(step) > 1e3
+        let vrun[k + 1] = vrun[k] - (frun[k] - target) * (vrun[k] - vrun[k - 1]) / step
+      else
+        let vrun[k + 1] = vrun[k]
+      end
+    end
+  end
+  let k = k + 1
+end
+let vlock = vrun[4]
+let vlock_v = vlock
+let flock_mhz = frun[4] / 1e6
+alterparam vc=$&vlock
+alterparam rhold=1e10
+alterparam run=1
+alterparam kick=0
 
 * both sides
-tran 20p 240n
-let half = mean(v(vdd))/2
-meas tran qnet integ vsense#branch from=128n to=168n
-meas tran vctrl_pp pp v(vctrl) from=129n to=168n
-meas tran iup avg vsense#branch from=171n to=172.5n
-meas tran idn avg vsense#branch from=208n to=209.5n
-meas tran tupon when up_n=half fall=1 td=128n
-meas tran tupoff when up_n=half rise=1 td=128n
-meas tran tdnon when dn=half rise=1 td=128n
-meas tran tdnoff when dn=half fall=1 td=128n
+reset
+tran 20p 190n
+meas tran qnet integ vsense#branch from=88n to=128n
+meas tran vctrl_pp pp v(vctrl) from=89n to=128n
+meas tran tref when v(ref)=$&half rise=1 td=88n
+meas tran tfb when v(fb)=$&half rise=1 td=88n
+meas tran iup avg vsense#branch from=131n to=132.5n
+meas tran idn avg vsense#branch from=168n to=169.5n
+meas tran tupon when up_n=$&half fall=1 td=88n
+meas tran tupoff when up_n=$&half rise=1 td=88n
+meas tran tdnon when dn=$&half rise=1 td=88n
+meas tran tdnoff when dn=$&half fall=1 td=88n
 let icp = (iup - idn)/2
-let spe_ps = -qnet/icp*1e12
+
+* spe as the lock bench reads it: the input offset at which the net charge is zero.
+* The net charge grows with the offset at Iup while fb is late and at Idn while it
+* is early, so the charge at zero offset comes first.
+let inputs_ps = (tfb - tref)*1e12
+if inputs_ps > 0
+  let qzero = qnet - iup*inputs_ps*1e-12
+else
+  let qzero = qnet + idn*inputs_ps*1e-12
+end
+if qzero > 0
+  let spe_ps = qzero/idn*1e12
+else
+  let spe_ps = -qzero/iup*1e12
+end
 let icp_up_ua = iup*1e6
 let icp_dn_ua = -idn*1e6
 let qnet_fc = qnet*1e15
+let qzero_fc = qzero*1e15
 let ripple_inphase_mv = vctrl_pp*1e3
-let t_rst_ps = (tupoff - tupon)*1e12
-let skew_on_ps = (tdnon - tupon)*1e12
+let t_rst_ps = (tdnoff - tdnon)*1e12
+if tupoff - tupon < tdnoff - tdnon
+  let t_rst_ps = (tupoff - tupon)*1e12
+end
+let skew_on_ps = (tdnon - tupon)*1e12 - inputs_ps
 let skew_off_ps = (tdnoff - tupoff)*1e12
-print spe_ps ripple_inphase_mv qnet_fc icp_up_ua icp_dn_ua t_rst_ps skew_on_ps skew_off_ps
+print vlock_v flock_mhz spe_ps inputs_ps ripple_inphase_mv qnet_fc qzero_fc icp_up_ua icp_dn_ua t_rst_ps skew_on_ps skew_off_ps
 
 * up side alone
 alter rdnl 1e12
 alter rdnh 1
-tran 20p 170n
-let half = mean(v(vdd))/2
-meas tran tupon when up_n=half fall=1 td=128n
-meas tran tupoff when up_n=half rise=1 td=128n
+tran 20p 110n
+meas tran tupon when up_n=$&half fall=1 td=88n
+meas tran tupoff when up_n=$&half rise=1 td=88n
 let tend = tupoff + 10n
 meas tran qwin integ vsense#branch from=tupon to=tupoff
 meas tran qtail integ vsense#branch from=tupoff to=tend
@@ -101,10 +181,9 @@ alter rdnl 1
 alter rdnh 1e12
 alter rupl 1e12
 alter ruph 1
-tran 20p 170n
-let half = mean(v(vdd))/2
-meas tran tdnon when dn=half rise=1 td=128n
-meas tran tdnoff when dn=half fall=1 td=128n
+tran 20p 110n
+meas tran tdnon when dn=$&half rise=1 td=88n
+meas tran tdnoff when dn=$&half fall=1 td=88n
 let tend = tdnoff + 10n
 meas tran qwin integ vsense#branch from=tdnon to=tdnoff
 meas tran qtail integ vsense#branch from=tdnoff to=tend

@@ -7,8 +7,10 @@ vhv vddh 0 {vddh}
 vrst rstgen 0 pwl(0 0 2n 0 2.1n {vdd})
 rrst rstgen rst_n 200
 
-* vctrl set at the pump output, so the ring's kickback meets the loop filter
-vctl vset 0 {vc}
+* vctrl set at the pump output through a kit resistor, so the ring's kickback
+* meets the loop filter and the source is never stiff at the control node
+vctl vsrc 0 {vc}
+xrfeed vsrc vset 0 rppd w=1.0e-6 l=8.0e-6 m=1 b=0
 xlf vset vctrl vc1 vddh 0 loopfilter
 iref vdd iref 10u
 cload clkout 0 200f
@@ -17,135 +19,14 @@ cload clkout 0 200f
 xcp vdd 0 iref ioff vset vdd 0 chargepump
 xcore vctrl ioff rst_n clkout div2 vdd 0 core
 
-* kick the ring out of its balanced operating point
-.ic v(xcore.xvco.n1)=0
+* the ring is kicked out of its balanced operating point at 4 ns, after rst_n
+* has released the divider, through the Miller capacitance of the first node's
+* load inverter, so the kick device loads no ring node
+vkick kickg 0 pulse(0 {vdd} 4n 50p 50p 0.5n 1)
+xkick xcore.xvco.dummy1 kickg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(clkout) v(div2) v(ioff) i(vdd)
 
-.control
-set num_threads=1
-
-* scalars and sweeps live in the const plot, which outlasts every run
-setplot const
-let target = 200e6
-let settle = 15e-9
-op
-let vs = v(vdd)
-set vtext = "$&vs"
-setplot const
-destroy all
-let vsup = $vtext
-let vhalf = vsup / 2
-
-* coarse sweep, 0.1 V steps up to vdd, frequency over 8 clkout periods
-let nc = floor((vsup - 1e-6) / 0.1) + 2
-let vlist = vector(nc) * 0.1
-let vlist[nc - 1] = vsup
-let flist = vector(nc) * 0
-let fdiv = 0
-let k = 0
-while k < nc
-  let vnow = vlist[k]
-  alterparam vc=$&vnow
-  reset
-  tran 100p 110n
-  meas tran ta when v(clkout)=$&vhalf rise=1 td=$&settle
-  meas tran tb when v(clkout)=$&vhalf rise=9 td=$&settle
-  meas tran da when v(div2)=$&vhalf rise=1 td=$&settle
-  meas tran db when v(div2)=$&vhalf rise=5 td=$&settle
-  let fnow = 8 / (tb - ta)
-  let fd = 4 / (db - da)
-  set ftext = "$&fnow"
-  set fdtext = "$&fd"
-  setplot const
-  destroy all
-  let flist[k] = $ftext
-  let fdiv = $fdtext
-  echo "curve vctrl $&vnow V f $ftext Hz"
-  let k = k + 1
-end
-let f0 = flist[0]
-let fmax = flist[nc - 1]
-
-* bracket 200 MHz in the coarse sweep, then 20 mV steps across the bracket
-let k = 0
-let lo = -1
-while k < nc - 1
-  if flist[k] < target
-    if flist[k + 1] >= target
-      if lo < 0
-        let lo = k
-      end
-    end
-  end
-  let k = k + 1
-end
-if lo < 0
-  echo "error: 200 MHz is not reached between 0 V and vdd"
-  quit 1
-end
-let vfine = vlist[lo] + vector(6) * 0.02
-let ffine = vector(6) * 0
-let ffine[0] = flist[lo]
-let ffine[5] = flist[lo + 1]
-let k = 1
-while k < 5
-  let vnow = vfine[k]
-  alterparam vc=$&vnow
-  reset
-  tran 100p 110n
-  meas tran ta when v(clkout)=$&vhalf rise=1 td=$&settle
-  meas tran tb when v(clkout)=$&vhalf rise=9 td=$&settle
-  let fnow = 8 / (tb - ta)
-  set ftext = "$&fnow"
-  setplot const
-  destroy all
-  let ffine[k] = $ftext
-  echo "curve vctrl $&vnow V f $ftext Hz"
-  let k = k + 1
-end
-
-let k = 0
-let hi = -1
-while k < 5
-  if ffine[k] < target
-    if ffine[k + 1] >= target
-      let hi = k
-    end
-  end
-  let k = k + 1
-end
-let slope = (ffine[hi + 1] - ffine[hi]) / (vfine[hi + 1] - vfine[hi])
-let v200 = vfine[hi] + (target - ffine[hi]) / slope
-
-* lock point: supply power, bias node and clkout edges
-alterparam vc=$&v200
-reset
-tran 100p 110n
-let v10 = 0.1 * vsup
-let v90 = 0.9 * vsup
-meas tran ta when v(clkout)=$&vhalf rise=1 td=$&settle
-meas tran tb when v(clkout)=$&vhalf rise=9 td=$&settle
-meas tran iavg avg i(vdd) from=ta to=tb
-meas tran vioff avg v(ioff) from=ta to=tb
-meas tran tr10 when v(clkout)=$&v10 rise=4 td=$&settle
-meas tran tr90 when v(clkout)=$&v90 rise=4 td=$&settle
-meas tran tf90 when v(clkout)=$&v90 fall=4 td=$&settle
-meas tran tf10 when v(clkout)=$&v10 fall=4 td=$&settle
-
-let f0_mhz = f0 / 1e6
-let f0_pct = f0 / target * 100
-let vctrl_200_v = v200
-let kv_mhz_per_v = slope / 1e6
-let fmax_mhz = fmax / 1e6
-let div2_fmax_mhz = fdiv / 1e6
-let div2_ratio = 2 * fdiv / fmax
-let flock_mhz = 8 / (tb - ta) / 1e6
-let core_power_uw = -iavg * vsup * 1e6
-let ioff_v = vioff
-let rise_ps = (tr90 - tr10) * 1e12
-let fall_ps = (tf10 - tf90) * 1e12
-print f0_mhz f0_pct vctrl_200_v kv_mhz_per_v fmax_mhz div2_fmax_mhz div2_ratio flock_mhz core_power_uw ioff_v rise_ps fall_ps
-.endc
+.include $ROOT/benches/vcosweep.inc
 .end

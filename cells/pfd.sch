@@ -290,7 +290,7 @@ C {lab_pin.sym} 1280 1290 0 1 {name=l209 lab=xn}
 C {lab_pin.sym} 1280 1350 0 1 {name=l210 lab=xr}
 T {Reset delay R, 20 sq,
 about 5 kohm} 1220 1365 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1460 1350 0 0 {name=C1 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1460 1350 0 0 {name=C1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1460 1320 0 1 {name=l211 lab=xr}
 C {lab_pin.sym} 1460 1380 0 1 {name=l212 lab=vss}
 T {Reset delay C, 13 fF: with R

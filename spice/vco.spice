@@ -11,14 +11,4 @@ xl2 n2 dummy2 vdd vss vcoload
 xl3 n3 dummy3 vdd vss vcoload
 xl4 n4 dummy4 vdd vss vcoload
 xl5 n5 out vdd vss vcoload
-
-* wire loads until the vco is drawn: each ring node runs one slice pitch, and
-* the two bias lines run along the five slices
-xwn1 n1 vss cparasitic C=2f
-xwn2 n2 vss cparasitic C=2f
-xwn3 n3 vss cparasitic C=2f
-xwn4 n4 vss cparasitic C=2f
-xwn5 n5 vss cparasitic C=2f
-xwbp ioff vss cparasitic C=3f
-xwbn vbn vss cparasitic C=3f
 .ends vco

@@ -149,6 +149,10 @@ class CleanLock(LockMeasureCase):
         self.assertAlmostEqual(figures["flag_us"], 1.0, places=5)
         self.assertAlmostEqual(figures["freq_settle_us"], 0.01, places=5)
         self.assertAlmostEqual(figures["lock_us"], 1.0, places=5)
+        self.assertAlmostEqual(figures["ripple_mv"], 0.0, places=6)
+        self.assertAlmostEqual(figures["lock_start_us"], 2.0, places=5)
+        # 112 ref edges from 2.01 to 6.45 us; each window needs 10 cycles and one after
+        self.assertEqual(figures["windows"], 112 - 10 - 1)
 
     def test_fb_ahead(self):
         fb = [edge - 50 * PS for edge in ref_rises()]
@@ -164,9 +168,11 @@ class CleanLock(LockMeasureCase):
         self.assertEqual(self.measure(pll(), binary=False), binary)
 
     def test_window_options(self):
-        figures = self.measure(pll(flag=((0.2e-6, True),)), "--start", "0.5", "--stop", "0.9")
+        figures = self.measure(pll(flag=((0.2e-6, True),)), "--settle", "0.5", "--cycles", "4")
+        self.assertAlmostEqual(figures["lock_start_us"], 0.7, places=5)
         self.assertAlmostEqual(figures["spe_ps"], 50.0, places=3)
         self.assertAlmostEqual(figures["freq_mhz"], 200.0, places=5)
+        self.assertEqual(figures["windows"], 144 - 4 - 1)
 
 
 class PeriodDeviation(LockMeasureCase):
@@ -193,6 +199,57 @@ class PeriodDeviation(LockMeasureCase):
         self.odd_period(0, 20 * PS)
 
 
+class WorstWindow(LockMeasureCase):
+    """period_dev_ps and ripple_mv are the worst of every 10-cycle window in lock.
+
+    The flag rises at 1 us, so the figures start at 2 us; a disturbance before
+    that must not count, and the worst one must win in whichever order they come.
+    """
+
+    def control(self, bumps):
+        """0.5 V with a 10 ns triangular bump of each (time, height) in bumps."""
+        points = [(0.0, 0.5)]
+        for time, height in bumps:
+            points += [(time - 5 * NS, 0.5), (time, 0.5 + height), (time + 5 * NS, 0.5)]
+        return points + [(RUN, 0.5)]
+
+    def ripple(self, bumps):
+        signals = pll()
+        signals["vctrl"] = self.control(bumps)
+        return self.measure(signals)["ripple_mv"]
+
+    def test_known_ripple(self):
+        self.assertAlmostEqual(self.ripple([(4.003e-6, 1e-3)]), 1.0, places=6)
+        self.assertAlmostEqual(self.ripple([(4.003e-6, 2e-3)]), 2.0, places=6)
+        self.assertAlmostEqual(self.ripple([(4.003e-6, -1.5e-3)]), 1.5, places=6)
+
+    def test_worst_in_both_orders(self):
+        self.assertAlmostEqual(self.ripple([(3.003e-6, 1e-3), (5.003e-6, 2e-3)]), 2.0, places=6)
+        self.assertAlmostEqual(self.ripple([(3.003e-6, 2e-3), (5.003e-6, 1e-3)]), 2.0, places=6)
+
+    def test_before_lock_ignored(self):
+        self.assertAlmostEqual(self.ripple([(1.503e-6, 5e-3), (4.003e-6, 1e-3)]), 1.0, places=6)
+
+    def periods(self, steps):
+        """5 ns periods, with one period at each (time, step) longer by step."""
+        clk = [ref_rises()[0] + 1 * NS]
+        pending = sorted(steps)
+        while clk[-1] < RUN - 2 * NS:
+            period = 5 * NS
+            if pending and clk[-1] >= pending[0][0]:
+                period += pending.pop(0)[1]
+            clk.append(clk[-1] + period)
+        return self.measure(pll(clk=clk[:-1]))["period_dev_ps"]
+
+    def test_period_worst_in_both_orders(self):
+        self.assertAlmostEqual(self.periods([(3.0e-6, 20 * PS), (5.0e-6, 40 * PS)]), 40.0, places=3)
+        self.assertAlmostEqual(self.periods([(3.0e-6, 40 * PS), (5.0e-6, 20 * PS)]), 40.0, places=3)
+        self.assertAlmostEqual(self.periods([(3.0e-6, 20 * PS)]), 20.0, places=3)
+
+    def test_period_before_lock_ignored(self):
+        self.assertAlmostEqual(self.periods([(1.5e-6, 100 * PS), (4.0e-6, 20 * PS)]), 20.0, places=3)
+
+
 class Flag(LockMeasureCase):
 
     def test_last_rise(self):
@@ -202,27 +259,22 @@ class Flag(LockMeasureCase):
         self.assertAlmostEqual(figures["lock_us"], 3.0, places=5)
 
     def test_low_at_end(self):
-        flag = ((1e-6, True), (5e-6, False))
-        figures = self.measure(pll(flag=flag))
-        self.assertTrue(math.isnan(figures["flag_us"]))
-        self.assertTrue(math.isnan(figures["lock_us"]))
-        self.assertAlmostEqual(figures["spe_ps"], 50.0, places=3)
+        write_raw(self.raw, pll(flag=((1e-6, True), (5e-6, False))))
+        self.fails("lock flag is not high at the end")
 
     def test_never_rises(self):
         for level in (0.0, VDD / 2, VDD):
             signals = pll()
             signals["lock"] = [(0.0, level), (RUN, level)]
-            figures = self.measure(signals)
-            self.assertTrue(math.isnan(figures["flag_us"]), level)
-            self.assertTrue(math.isnan(figures["lock_us"]), level)
+            write_raw(self.raw, signals)
+            self.fails("lock flag is not high at the end")
 
     def test_unknown_at_end(self):
-        flag = ((1e-6, True),)
-        signals = pll(flag=flag)
+        signals = pll(flag=((1e-6, True),))
         signals["lock"][-1] = (RUN, VDD / 2)
         signals["lock"].insert(-1, (5e-6, VDD))
-        figures = self.measure(signals)
-        self.assertTrue(math.isnan(figures["lock_us"]))
+        write_raw(self.raw, signals)
+        self.fails("lock flag is not high at the end")
 
 
 class FrequencySettling(LockMeasureCase):
@@ -335,19 +387,25 @@ class Failures(LockMeasureCase):
         self.fails("SIGNOFF_VDD is not a number", vdd="1.2V")
         self.fails("SIGNOFF_VDD is not a positive supply", vdd="0")
 
-    def test_window_outside_run(self):
+    def test_span_too_short(self):
+        write_raw(self.raw, pll(flag=((5.2e-6, True),)))
+        self.fails("no window of 10 reference cycles")
         write_raw(self.raw, pll())
-        self.fails("outside the run", "--stop", "7.0")
-        self.fails("outside the run", "--start", "6.4", "--stop", "6.0")
+        self.fails("--settle must be", "--settle", "-1")
+        self.fails("--settle must be", "--cycles", "0")
 
     def test_clock_stops(self):
         clk = [edge for edge in clock_from_periods(11 * NS, [5 * NS] * 1400) if edge < 6.2e-6]
         write_raw(self.raw, pll(clk=clk))
         self.fails("clkout periods")
 
-    def test_no_ref_edge_in_window(self):
-        write_raw(self.raw, pll())
-        self.fails("no ref rising edge in the window", "--start", "6.011", "--stop", "6.049")
+    def test_missing_control(self):
+        write_raw(self.raw, pll(omit=("vctrl",)))
+        self.fails("no vector vctrl")
+        signals = pll()
+        signals["vctrl"] = [(0.0, 0.5), (3e-6, float("nan")), (RUN, 0.5)]
+        write_raw(self.raw, signals)
+        self.fails("vector vctrl holds a value that is not finite")
 
     def test_no_fb_edges(self):
         write_raw(self.raw, pll(fb=[]))
@@ -389,7 +447,7 @@ class NgspiceFile(LockMeasureCase):
         run = subprocess.run(["ngspice", "-b", deck], cwd=self.folder,
                              capture_output=True, text=True)
         self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
-        result = self.run_script("--start", "0.2", "--stop", "0.6")
+        result = self.run_script("--settle", "0.05", "--cycles", "5")
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = dict(line.split(" = ") for line in result.stdout.splitlines())
         figures = {name: float(value) for name, value in figures.items()}
@@ -401,6 +459,8 @@ class NgspiceFile(LockMeasureCase):
         self.assertAlmostEqual(figures["lock_us"], 0.3, places=5)
         self.assertAlmostEqual(figures["freq_settle_us"], 0.01, places=5)
         self.assertEqual(figures["slips"], 0)
+        self.assertAlmostEqual(figures["ripple_mv"], 0.0, places=4)
+        self.assertAlmostEqual(figures["lock_start_us"], 0.35, places=5)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,369 @@
+# nostarve vco and core layout, drawn from the kit's device generators
+
+set pitch 2.0
+
+# Drawing helpers
+proc shape {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc cut {kind x y {size 0.3}} {
+    set layers [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $kind]
+    set h [expr {$size / 2.0}]
+    foreach layer $layers {
+        shape $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    shape $kind [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc terminal {name layer x1 y1 x2 y2 {port 1}} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    if {$port} {port make}
+}
+
+# Devices are placed by the center of their diffusion (or resistor body), so
+# the offset that a one-sided gate contact brings stays out of the geometry.
+proc generate {type args} {
+    global center
+    set def [magic::gencell_makecell sg13g2::$type {*}$args]
+    if {![info exists center($def)]} {
+        load $def -silent
+        box values -100um -100um 100um 100um
+        select clear
+        select area [expr {$type eq "rppd" ? "ppolyres" : "pdiff,ndiff,pdiffc,ndiffc,pmos,nmos"}]
+        lassign [select bbox] x1 y1 x2 y2
+        set center($def) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        select clear
+    }
+    return $def
+}
+
+proc place {def x y} {
+    global center
+    lassign $center($def) dx dy
+    getcell $def child ${dx}um ${dy}um parent ${x}um ${y}um
+}
+
+proc mos {type w l gate} {
+    set top [expr {$gate eq "top"}]
+    generate sg13_lv_$type w $w l $l nf 1 guard 0 viasrc 0 viadrn 0 viagate 0 \
+        topc $top botc [expr {!$top}]
+}
+
+# Rows of the vco, from the vss rail up
+set vssrail {0 0.8}
+set ptaprow {0.15 0.45}
+set ymns 1.92
+set vbnline {3.06 3.22}
+set ymnw 4.295
+set ynode 5.52
+set nwbottom 5.52
+set ympw 7.37
+set ioffline {9.07 9.23}
+set ymps 11.37
+set vddrail {13.49 14.29}
+set ntap {13.87 14.17}
+set nwtop 14.45
+
+# Load rows below the vss rail
+set ylnmos -0.40
+set ylpmos -1.65
+set yljog -0.95
+set lnwtop -0.92
+set lvddrail {-2.80 -2.07}
+set lntap {-2.60 -2.30}
+set lnwbottom -2.85
+set xload -0.35
+
+# Device cells
+set mps [mos pmos 4 1 bottom]
+set mpw [mos pmos 2.5 0.13 bottom]
+set mnw [mos nmos 1.25 0.13 top]
+set mns [mos nmos 2 1 top]
+set mnd [mos nmos 2 1 top]
+set mpdummy [mos pmos 4 1 top]
+set mndummy [mos nmos 2 1 bottom]
+set mpl [mos pmos 0.6 0.13 top]
+set mnl [mos nmos 0.3 0.13 bottom]
+set min [mos nmos 3 1 bottom]
+set rs [generate rppd w 1 l 15 nx 5 guard 0 bar 0 vias 0]
+
+# Rails with their taps, from x1 to x2
+proc vddrail {x1 x2 rail tap} {
+    shape metal1 $x1 [lindex $rail 0] $x2 [lindex $rail 1]
+    shape nsubdiff [expr {$x1 + 0.25}] [lindex $tap 0] [expr {$x2 - 0.25}] [lindex $tap 1]
+    shape nsc [expr {$x1 + 0.32}] [expr {[lindex $tap 0] + 0.07}] \
+        [expr {$x2 - 0.32}] [expr {[lindex $tap 1] - 0.07}]
+}
+
+proc vssrail {x1 x2 {metal {}}} {
+    global vssrail ptaprow
+    lassign [concat $metal $x1 $x2] m1 m2
+    shape metal1 $m1 [lindex $vssrail 0] $m2 [lindex $vssrail 1]
+    shape psubdiff $x1 [lindex $ptaprow 0] $x2 [lindex $ptaprow 1]
+    shape psc [expr {$x1 + 0.09}] [expr {[lindex $ptaprow 0] + 0.07}] \
+        [expr {$x2 - 0.09}] [expr {[lindex $ptaprow 1] - 0.07}]
+}
+
+# Source or drain strap from y1 to y2
+proc column {x y1 y2} {
+    shape metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# Stage slice
+load vcostage -silent
+place $mps 0 $ymps
+place $mpw 0 $ympw
+place $mnw 0 $ymnw
+place $mns 0 $ymns
+shape nwell -1.0 $nwbottom 1.0 $nwtop
+vddrail -1.0 1.0 $vddrail $ntap
+vssrail -1.0 1.0
+shape metal1 -1.0 [lindex $ioffline 0] 1.0 [lindex $ioffline 1]
+shape metal1 -1.0 [lindex $vbnline 0] 1.0 [lindex $vbnline 1]
+column 0.69 13.30 [lindex $vddrail 0]
+column 0.69 [lindex $vssrail 1] 0.99
+
+# sp and sn cross the bias lines on metal2
+cut via1 -0.69 9.60
+cut via1 -0.255 8.35
+shape metal2 -0.79 8.20 -0.59 9.75
+shape metal2 -0.79 8.20 -0.105 8.50
+cut via1 -0.255 3.90
+cut via1 -0.69 2.70
+shape metal2 -0.79 2.55 -0.59 4.05
+shape metal2 -0.79 3.75 -0.105 4.05
+
+# Inverter gates and drains
+shape metal1 -0.13 5.06 0.13 5.98
+shape metal1 -0.75 5.44 0.13 5.60
+cut via1 -0.6 $ynode 0.4
+cut via1 0.255 6.35
+cut via1 0.255 4.70
+shape metal2 0.155 4.70 0.355 6.35
+
+terminal in metal1 -0.75 5.37 -0.45 5.67
+terminal out metal2 0.155 5.0 0.355 6.0
+terminal vbp metal1 -1.0 [lindex $ioffline 0] 1.0 [lindex $ioffline 1]
+terminal vbn metal1 -1.0 [lindex $vbnline 0] 1.0 [lindex $vbnline 1]
+terminal vdd metal1 -1.0 [lindex $vddrail 0] 1.0 [lindex $vddrail 1]
+terminal vss metal1 -1.0 [lindex $vssrail 0] 1.0 [lindex $vssrail 1]
+
+# Node load
+load vcoload -silent
+place $mnl $xload $ylnmos
+place $mpl $xload $ylpmos
+shape nwell -1.1 $lnwbottom 1.1 $lnwtop
+vddrail -1.0 1.0 $lvddrail $lntap
+vssrail -1.0 1.0
+column [expr {$xload + 0.255}] [lindex $lvddrail 1] -1.88
+column [expr {$xload + 0.255}] -0.48 [lindex $vssrail 0]
+shape poly [expr {$xload - 0.15}] -1.28 [expr {$xload + 0.15}] -0.62
+shape metal1 [expr {$xload - 0.13}] -1.21 [expr {$xload + 0.13}] -0.69
+shape metal1 [expr {$xload - 0.13}] -1.03 0.405 -0.87
+cut via1 0.255 $yljog 0.4
+cut via1 [expr {$xload - 0.255}] -0.36
+cut via1 [expr {$xload - 0.255}] -1.65
+shape metal2 [expr {$xload - 0.355}] -1.65 [expr {$xload - 0.155}] -0.36
+
+terminal in metal1 0.105 -1.10 0.405 -0.80
+terminal out metal2 [expr {$xload - 0.355}] -1.4 [expr {$xload - 0.155}] -0.6
+terminal vdd metal1 -1.0 [lindex $lvddrail 0] 1.0 [lindex $lvddrail 1]
+terminal vss metal1 -1.0 [lindex $vssrail 0] 1.0 [lindex $vssrail 1]
+
+# Bias section, left of the first slice: mirror pair in the pmos row,
+# diode in the nmos row, MIN and the degeneration resistor further left
+set xmin -8.4
+set ymin 9.5
+set xrs -13.3
+set yrs 5.7
+load vcobias -silent
+place $mps -4.0 $ymps
+place $mps -2.0 $ymps
+place $mnd -2.0 $ymns
+place $min $xmin $ymin
+place $rs $xrs $yrs
+shape nwell -7.15 $nwbottom -1.0 $nwtop
+vddrail -7.0 -1.0 $vddrail $ntap
+vssrail -9.1 -1.0 {-9.55 -1.0}
+shape metal1 [expr {$xmin + 0.56}] [lindex $ioffline 0] -1.0 [lindex $ioffline 1]
+shape metal1 -5.0 [lindex $vbnline 0] -1.0 [lindex $vbnline 1]
+foreach x {-4.0 -2.0} {
+    column [expr {$x + 0.69}] 13.30 [lindex $vddrail 0]
+}
+column -1.31 [lindex $vssrail 1] 0.99
+
+# MPD and MND are diodes, MPM drain feeds vbn on metal2
+shape metal1 -4.82 [lindex $ioffline 0] -4.48 9.50
+shape metal1 -2.82 2.80 -2.48 [lindex $vbnline 1]
+cut via1 -2.69 9.60
+cut via1 -2.69 3.14
+shape metal2 -2.79 3.14 -2.59 9.60
+
+# MIN drain on the ioff line, source up to the resistor
+set ytop [expr {$yrs + 7.70}]
+set ybottom [expr {$yrs - 7.86}]
+column [expr {$xmin - 0.69}] [expr {$ymin + 1.43}] [expr {$ytop + 0.16}]
+shape metal1 -9.86 $ytop [expr {$xmin - 0.56}] [expr {$ytop + 0.16}]
+shape metal1 [expr {$xmin - 0.15}] 7.20 [expr {$xmin + 0.15}] 7.86
+
+# Resistor segments in series, alternately joined at the bottom and top
+foreach {left right y} [list 1 2 $ytop 2 3 $ybottom 3 4 $ytop 4 5 $ybottom] {
+    set x1 [expr {$xrs + ($left - 3) * 1.48 + 0.48}]
+    shape metal1 $x1 $y [expr {$x1 + 0.52}] [expr {$y + 0.16}]
+}
+set xseg1 [expr {$xrs - 2.96}]
+shape metal1 [expr {$xseg1 - 0.15}] -2.75 [expr {$xseg1 + 0.15}] $ybottom
+shape metal1 [expr {$xseg1 - 0.15}] -2.75 -9.25 -2.45
+shape metal1 -9.55 -2.75 -9.25 0.0
+
+terminal vctrl metal1 [expr {$xmin - 0.15}] 7.20 [expr {$xmin + 0.15}] 7.50
+terminal ioff metal1 -3.0 [lindex $ioffline 0] -1.0 [lindex $ioffline 1]
+terminal vbn metal1 -3.0 [lindex $vbnline 0] -1.0 [lindex $vbnline 1]
+terminal vdd metal1 -7.0 [lindex $vddrail 0] -1.0 [lindex $vddrail 1]
+terminal vss metal1 -9.55 [lindex $vssrail 0] -1.0 [lindex $vssrail 1]
+
+# Ring: bias, five slices with their loads, dummies at both row ends
+load vco -silent
+getcell vcobias child 0 0 parent 0 0
+for {set k 0} {$k < 5} {incr k} {
+    set x [expr {$k * $pitch}]
+    getcell vcostage child 0 0 parent ${x}um 0
+    getcell vcoload child 0 0 parent ${x}um 0
+}
+set xend [expr {5 * $pitch}]
+foreach x [list -6.0 $xend] {
+    place $mpdummy $x $ymps
+    column [expr {$x - 0.69}] 13.30 [lindex $vddrail 0]
+    column [expr {$x + 0.69}] 13.30 [lindex $vddrail 0]
+}
+foreach x [list -4.0 $xend] {
+    place $mndummy $x $ymns
+    column [expr {$x - 0.69}] [lindex $vssrail 1] 0.99
+    column [expr {$x + 0.69}] [lindex $vssrail 1] 0.99
+}
+shape nwell [expr {$xend - 1.0}] $nwbottom [expr {$xend + 1.15}] $nwtop
+vddrail [expr {$xend - 1.0}] [expr {$xend + 1.0}] $vddrail $ntap
+vssrail [expr {$xend - 1.0}] [expr {$xend + 1.0}] [list [expr {$xend - 1.0}] 11.65]
+shape metal1 [expr {$xend + 1.0}] [lindex $vddrail 0] 11.2 [lindex $vddrail 1]
+shape metal1 [expr {$xend - 1.0}] [lindex $lvddrail 0] 11.2 [lindex $lvddrail 1]
+cut via1 11.05 -2.435
+cut via1 11.05 13.89
+shape metal2 10.9 -2.435 11.2 13.89
+
+# Ring nodes: each output runs one pitch on metal2 to the next input and down
+# on metal3 to its load. n5 returns to the first slice on metal4.
+for {set k 0} {$k < 5} {incr k} {
+    set x [expr {$k * $pitch}]
+    if {$k < 4} {
+        shape metal2 [expr {$x + 0.155}] 5.40 [expr {$x + $pitch - 0.45}] 5.64
+    }
+    cut via2 [expr {$x + 0.255}] $ynode
+    cut via2 [expr {$x + 0.255}] $yljog 0.4
+    shape metal3 [expr {$x + 0.155}] $yljog [expr {$x + 0.355}] $ynode
+    terminal n[expr {$k + 1}] metal3 [expr {$x + 0.155}] 2.0 [expr {$x + 0.355}] 2.5 0
+}
+cut via3 [expr {4 * $pitch + 0.255}] $ynode
+cut via2 -0.6 $ynode 0.4
+cut via3 -0.6 $ynode
+shape metal4 -0.75 5.37 [expr {4 * $pitch + 0.405}] 5.67
+
+# the first node's load output carries a label, since benches kick the ring there
+terminal dummy1 metal2 [expr {$xload - 0.355}] -1.4 [expr {$xload - 0.155}] -0.6 0
+
+# Substrate guard ring
+set ring {-17.9 -3.65 11.95 15.25}
+lassign $ring gx1 gy1 gx2 gy2
+foreach {x1 y1 x2 y2} [list $gx1 $gy1 $gx2 [expr {$gy1 + 0.3}] \
+        $gx1 [expr {$gy2 - 0.3}] $gx2 $gy2 \
+        $gx1 $gy1 [expr {$gx1 + 0.3}] $gy2 \
+        [expr {$gx2 - 0.3}] $gy1 $gx2 $gy2] {
+    shape psubdiff $x1 $y1 $x2 $y2
+    shape metal1 $x1 $y1 $x2 $y2
+    shape psc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+}
+shape metal1 $gx1 -2.75 -16.41 -2.45
+
+# Ports leave the ring on metal2 and metal3
+set xout [expr {4 * $pitch + $xload - 0.255}]
+cut via2 $xout $ylpmos
+shape metal3 $xout -1.80 12.6 -1.50
+cut via1 $xmin 7.35
+shape metal2 [expr {$gx1 - 0.5}] 7.20 $xmin 7.50
+cut via1 [expr {$xmin + 0.69}] 9.15
+shape metal2 [expr {$xmin + 0.59}] 9.15 [expr {$xmin + 0.79}] [expr {$gy2 + 0.5}]
+
+terminal vctrl metal2 [expr {$gx1 - 0.5}] 7.20 [expr {$gx1 - 0.1}] 7.50
+terminal ioff metal2 [expr {$xmin + 0.59}] [expr {$gy2 + 0.1}] [expr {$xmin + 0.79}] [expr {$gy2 + 0.5}]
+terminal out metal3 12.2 -1.80 12.6 -1.50
+terminal vdd metal1 -7.0 [lindex $vddrail 0] 11.2 [lindex $vddrail 1]
+terminal vss metal1 $gx1 $gy1 $gx2 [expr {$gy1 + 0.3}]
+shape metal1 -1.5 [lindex $vbnline 0] -1.0 [lindex $vbnline 1]
+terminal vbn metal1 -1.5 [lindex $vbnline 0] -1.0 [lindex $vbnline 1] 0
+
+# Core picture: the outbuf beside the ring with its input on the vco's out,
+# the dff turned upright beside the outbuf, which keeps the core near 900 um2
+set drawn {vco vcobias vcostage vcoload}
+set others [file join [file dirname [file normalize [info script]]] outbuf_dff.tcl]
+if {[file exists $others]} {
+    source $others
+    draw_outbuf
+    load core -silent
+    getcell vco child 0 0 parent 0 0
+    set xbuf 12.9
+    select cell [getcell outbuf child 0 0 parent ${xbuf}um 0]
+    if {[info procs draw_dff] ne ""} {
+        set xdff [expr {[lindex [box values] 2] + 0.6}]
+        draw_dff
+        load core -silent
+        select cell [getcell dff 90 child 0 0 parent 0 0]
+        move to ${xdff}um ${gy1}um
+    }
+    shape metal3 12.2 -1.80 12.6 7.10
+    cut via2 [expr {$xbuf + 0.45}] 6.8
+    shape metal3 12.2 6.65 [expr {$xbuf + 0.6}] 6.95
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts "core: [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1}]] um,\
+        [format %.0f [expr {($x2 - $x1) * ($y2 - $y1)}]] um2"
+    set top core
+} else {
+    set top vco
+}
+
+# GDS
+# Magic drops the pSD of an rppd from every GDS written after the first one
+# that holds it, so we write the top cell once and split it. It also writes
+# no EXTBlock (111/0) over an rppd, without which the kit's LVS sees no
+# resistor, so we add it: the resistor's poly grown 0.18 um, gaps under
+# 0.31 um closed.
+load $top -silent
+gds write $top
+set split {
+import sys
+import klayout.db as db
+top, names = sys.argv[1], sys.argv[2:]
+full = db.Layout()
+full.read(top + ".gds")
+poly = full.layer(5, 0)
+body = full.layer(128, 0)
+block = full.layer(111, 0)
+grow = int(round(0.18 / full.dbu))
+close = int(round(0.155 / full.dbu))
+for cell in full.each_cell():
+    marker = db.Region(cell.shapes(body))
+    if not marker.is_empty():
+        resistor = (db.Region(cell.shapes(poly)) + marker).merged().interacting(marker)
+        cell.shapes(block).insert(resistor.sized(grow).sized(close).sized(-close))
+full.write(top + ".gds")
+for name in names:
+    part = db.Layout()
+    part.dbu = full.dbu
+    part.create_cell(name).copy_tree(full.cell(name))
+    part.write(name + ".gds")
+}
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+exec $python -c $split $top {*}$drawn
+quit -noprompt
