@@ -12,7 +12,7 @@ CONFIG := signoff/nostarve.toml
 TT := tt_1p20V_27C
 PYTHON ?= python3
 
-.PHONY: all netlist rtl gds typical corners unit test layout model lockdetect datasheet clean
+.PHONY: all netlist rtl gds picture typical corners unit test layout model lockdetect datasheet clean
 
 all: netlist rtl
 
@@ -63,6 +63,10 @@ gds: netlist
 
 layout: gds
 	signoff run signoff/nostarve_core.toml
+
+# The layout picture in doc/ is generated here and committed
+picture: gds
+	$(PYTHON) layout/picture.py $(GDS)/core.gds doc/core_layout.png
 
 # Parts of the specification not built yet
 model lockdetect datasheet:

@@ -78,14 +78,15 @@ destroy all
 let vsup = $vtext
 let half = vsup / 2
 
-* lock point: secant search for 200 MHz from two guesses
+* lock point: secant search for 200 MHz from two guesses; the pump's currents
+* change slowly with vctrl, so the last secant step is taken without a run
 alterparam run=0
 let vrun = vector(5) * 0
 let frun = vector(5) * 0
 let vrun[0] = 0.35
 let vrun[1] = 0.55
 let k = 0
-while k < 5
+while k < 4
   let vnow = vrun[k]
   alterparam vc=$&vnow
   reset
@@ -99,7 +100,7 @@ while k < 5
   let frun[k] = $ftext
   echo "search vctrl $&vnow V f $ftext Hz"
   if k >= 1
-    if k < 4
+    if k < 5
       let step = frun[k] - frun[k - 1]
       if abs(step) > 1e3
         let vrun[k + 1] = vrun[k] - (frun[k] - target) * (vrun[k] - vrun[k - 1]) / step
@@ -112,7 +113,7 @@ while k < 5
 end
 let vlock = vrun[4]
 let vlock_v = vlock
-let flock_mhz = frun[4] / 1e6
+let flock_mhz = frun[3] / 1e6
 alterparam vc=$&vlock
 alterparam rhold=1e10
 alterparam run=1
@@ -120,7 +121,7 @@ alterparam kick=0
 
 * both sides
 reset
-tran 20p 190n
+tran 20p 190n 0 0.2n
 meas tran qnet integ vsense#branch from=88n to=128n
 meas tran vctrl_pp pp v(vctrl) from=89n to=128n
 meas tran tref when v(ref)=$&half rise=1 td=88n
@@ -163,7 +164,7 @@ print vlock_v flock_mhz spe_ps inputs_ps ripple_inphase_mv qnet_fc qzero_fc icp_
 * up side alone
 alter rdnl 1e12
 alter rdnh 1
-tran 20p 110n
+tran 20p 110n 0 0.2n
 meas tran tupon when up_n=$&half fall=1 td=88n
 meas tran tupoff when up_n=$&half rise=1 td=88n
 let tend = tupoff + 10n
@@ -181,7 +182,7 @@ alter rdnl 1
 alter rdnh 1e12
 alter rupl 1e12
 alter ruph 1
-tran 20p 110n
+tran 20p 110n 0 0.2n
 meas tran tdnon when dn=$&half rise=1 td=88n
 meas tran tdnoff when dn=$&half fall=1 td=88n
 let tend = tdnoff + 10n

@@ -146,8 +146,11 @@ Changes after the review
 ------------------------
 
 The first closed-loop runs (signoff sim of the lock bench on schematics) changed the loop
-filter. This change has not yet been through a review by readers outside the work, and
-signoff/pending says so.
+filter. A reader outside the work then checked the new ripple pole with the kit's corner values:
+it sits at about 121, 146 and 179 MHz (ss, tt, ff), and the phase margin stays at 48.8 deg or
+more over Kv of 250 to 450 MHz/V at Icp of 40 uA with the passives at their corners. No failing
+case was found. R2 adds 80 to 94 mV to the pump output's swing during acquisition. The model
+bench, which computes the margin from block simulations at every corner, is not built yet.
 
 .. list-table::
    :header-rows: 1

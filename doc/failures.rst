@@ -73,3 +73,88 @@ Output edges slow at ss
 
 The outbuf's 10 to 90% rise read 164 ps at ss against the 150 ps wanted. Its last two stages were
 widened by 1.4 times, and the rise now reads 122 ps at ss.
+
+Held-off pump leaked into the filter at low control voltage
+-----------------------------------------------------------
+
+With dn low, the far-rail pull put sd at vdd, so cp became the sink's source and the iref gate
+line (0.41 V at ff, 85 C) turned it on below threshold. A DC sweep of the held-off pump at
+ff, 1.08 V, 85 C read 407 nA into cp at 0.30 V and 282 nA out of it at 0.80 V through the
+source leg. A sink four and eight times wider still leaked 28 and 16 nA, and pulling the off
+source node to cp itself stopped the leak but dumped the whole channel charge into cp (tails
+of 16.7 and 9.5 fC). Switched-gate cascodes now sit between each current transistor and cp,
+with their gates at the rail while the pump is off, so no device touching cp can conduct. The
+sink was also mismatched to the source by 10 to 19% over 0.3 to 0.8 V, because its 1 um fingers
+worked at the knee; the reference diodes are now cascoded and up and down share one reference.
+The pumpdc bench covers both.
+
+Far-rail pull behind a switched cascode made a dead zone
+--------------------------------------------------------
+
+With the cascodes in place, the far-rail pull dragged the isolated node between current
+transistor and cascode up to 0.6 V during the off time. At turn-on the current transistor had to
+bring it back first, which took about 300 ps, longer than the reset pulse, so the pump gave
+nothing in lock. The off source node is now held at its on voltage (nb, pb), since the cascode
+already keeps its charge out of cp.
+
+Large pump cascodes switched slowly
+-----------------------------------
+
+PMOS cascodes of 16 to 24 um at L 0.3 to 0.5 um switched slowly, kicked the vcp line by 37 mV
+and left tails of 5 to 10 fC, with 3.7 fC of mismatch at ss, -40 C. Shorter cascodes (8u/0.3u
+and 10u/0.2u) behind a small inverter facing the pfd replaced them. Driving the cascode gates
+straight from up_n and dn had put about 23 um of gate on the pfd outputs, and at ss with bcs
+passives the dn pulse then reached only 0.83 V.
+
+vco bench stopped at the low-supply hot crossing
+------------------------------------------------
+
+At ff, 1.08 V, 85 C the vco bench stopped with "timestep too small" at the rst_n release. It
+drove cp from an ideal source and kicked the ring with an initial condition at 0 s, before the
+divider left reset. The control now comes through a kit resistor, and the ring is kicked at
+4 ns, after the release, through the Miller capacitance of the first node's load inverter, so
+the kick device loads no ring node. A kick transistor on n1 itself had slowed the ring by
+0.4% (signoff sim of the vco bench at tt on schematics).
+
+Droop bench stalled with its hold resistor open
+-----------------------------------------------
+
+The droop bench finds the lock point with cp held through a resistor and then opens it. Opened
+to 1e15 ohm, the run stopped at 370 ns with "timestep too small" on the vddh source. 1e10 ohm
+carries under a picoampere at the millivolt differences of the run and let it finish.
+
+Extracted core ran 29% fast
+---------------------------
+
+The first vco bench on the extracted core read f0 173 MHz and vctrl_200_v 0.29 V at tt, against
+134 MHz and 0.435 V on the schematic, and 0.16 V at ff, 1.08 V, 85 C. signoff writes
+pre_layout=0 on every extracted MOS, which takes the gate overlap and fringe estimate out of the
+kit's model, and Magic's capacitance-only extraction does not put that capacitance back (a three
+inverter ring of the ring's switch size runs 36% faster with pre_layout=0, plain ngspice). The
+same extracted netlist with pre_layout=1 read f0 129 MHz. The offset current fell from 10 to
+6.5 uA (MO1 at 0.65 of its diode), so the ring starts near 57% of 200 MHz at tt on the
+extracted core and the lock point sits between 0.32 and 0.57 V over the four corners there.
+With the model's estimate left in, the same change gives lock points about 0.1 V higher, which
+still lie inside 0.3 to 0.8 V.
+
+Layout: rppd and well rules
+---------------------------
+
+The first vco drawing broke NW.e (an n-tap strip reached the cell edge, where the well ends),
+M2.d (0.3 um via pads under the metal2 minimum area), Cnt.b and EXTB.c (taps and the guard
+ring too close to the resistor). Magic writes no EXTBlock over an rppd, so the kit's LVS saw no
+resistor; the script now adds it after Magic writes the GDS, and closes gaps under 0.31 um
+between neighbouring segments (EXTB.b). Magic also dropped the rppd's pSD from every GDS
+written after the first one that held it, so the script writes the top cell once and splits
+it into one GDS per cell.
+
+Layout: generator origin and small metal
+----------------------------------------
+
+The kit's generator centres a device on its bounding box, which moves when only one gate
+contact is drawn, so gate strips first landed about 0.1 um off. Devices are now placed by the
+middle of their diffusion or by their drain label. Gate contacts without vias are only
+0.26 x 0.16 um of metal1, and partly overlapping connectors left notches (M1.b, M1.e) and
+small pads (M1.d); connectors now cover their pads. In the first dff the ck and ckb tracks ran
+0.21 um apart with 2.9 fF between them, and the divider stopped at 900 MHz at ss; 0.41 um apart
+they couple 1.8 fF and it divides to 1.0 GHz.
