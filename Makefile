@@ -9,6 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CONFIG := signoff/nostarve.toml
+CORE_CONFIG := signoff/nostarve_core.toml
 TT := tt_1p20V_27C
 PYTHON ?= python3
 
@@ -48,9 +49,15 @@ unit: rtl
 	iverilog -g2012 -o $(BUILD)/rtl/lockdetect_tb.vvp tests/lockdetect_tb.sv rtl/lockdetect.sv
 	vvp -n $(BUILD)/rtl/lockdetect_tb.vvp
 
-test: netlist rtl unit
-	signoff run $(CONFIG); status=$$?; \
-	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+# Both configurations run whole, the small drawn-core one beside the other, and
+# either one failing fails the target
+test: netlist rtl gds unit
+	signoff run $(CORE_CONFIG) > $(BUILD)/core-signoff.log 2>&1 & core_job=$$!; \
+	  signoff run $(CONFIG); status=$$?; \
+	  wait $$core_job; core=$$?; \
+	  cat $(BUILD)/core-signoff.log; \
+	  echo "Open items (signoff/pending):"; cat signoff/pending; \
+	  [ $$status -eq 0 ] && [ $$core -eq 0 ]
 
 # Drawn core: one Magic run writes every drawn cell's GDS, then its own sign-off
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -62,7 +69,7 @@ gds: netlist
 	  || { tail -30 magic.log; exit 1; }
 
 layout: gds
-	signoff run signoff/nostarve_core.toml
+	signoff run $(CORE_CONFIG)
 
 # The layout picture in doc/ is generated here and committed
 picture: gds

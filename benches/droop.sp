@@ -61,7 +61,7 @@ while k < 5
   let vnow = vrun[k]
   alterparam vc=$&vnow
   reset
-  tran 100p 70n
+  tran 100p 70n 0 80p
   meas tran ta when v(clkout)=$&vhalf rise=1 td=$&settle
   meas tran tb when v(clkout)=$&vhalf rise=5 td=$&settle
   let fnow = 4 / (tb - ta)

@@ -17,16 +17,16 @@ rref refsrc ref 200
 xbref refbuf ref vdd 0 sg13g2_buf_1
 
 * fb from a toggle dff, loaded like the divider's last stage. Its clock edges put fb
-* in phase with ref for three cycles, then 3 ns late and 3 ns early to read Icp.
+* in phase with ref for three cycles, then 4 ns late and 4 ns early to read Icp.
 vdclk dclksrc 0 pwl(0 0 9.9n 0 10n {vdd*run} 19.9n {vdd*run} 20n 0
 + 29.9n 0 30n {vdd*run} 39.9n {vdd*run} 40n 0
 + 49.9n 0 50n {vdd*run} 59.9n {vdd*run} 60n 0
 + 69.9n 0 70n {vdd*run} 79.9n {vdd*run} 80n 0
 + 89.9n 0 90n {vdd*run} 99.9n {vdd*run} 100n 0
 + 109.9n 0 110n {vdd*run} 119.9n {vdd*run} 120n 0
-+ 132.9n 0 133n {vdd*run} 142.9n {vdd*run} 143n 0
++ 133.9n 0 134n {vdd*run} 143.9n {vdd*run} 144n 0
 + 149.9n 0 150n {vdd*run} 159.9n {vdd*run} 160n 0
-+ 166.9n 0 167n {vdd*run} 176.9n {vdd*run} 177n 0
++ 165.9n 0 166n {vdd*run} 175.9n {vdd*run} 176n 0
 + 186.9n 0 187n {vdd*run} 196.9n {vdd*run} 197n 0)
 rdclk dclksrc dclk 200
 xdfb dclk fbb rst_n fb fbb vdd 0 dff
@@ -90,7 +90,7 @@ while k < 4
   let vnow = vrun[k]
   alterparam vc=$&vnow
   reset
-  tran 100p 70n
+  tran 100p 70n 0 80p
   meas tran ta when v(clkout)=$&half rise=1 td=$&settle
   meas tran tb when v(clkout)=$&half rise=5 td=$&settle
   let fnow = 4 / (tb - ta)
@@ -126,8 +126,8 @@ meas tran qnet integ vsense#branch from=88n to=128n
 meas tran vctrl_pp pp v(vctrl) from=89n to=128n
 meas tran tref when v(ref)=$&half rise=1 td=88n
 meas tran tfb when v(fb)=$&half rise=1 td=88n
-meas tran iup avg vsense#branch from=131n to=132.5n
-meas tran idn avg vsense#branch from=168n to=169.5n
+meas tran iup avg vsense#branch from=132n to=133.5n
+meas tran idn avg vsense#branch from=167.8n to=169.8n
 meas tran tupon when up_n=$&half fall=1 td=88n
 meas tran tupoff when up_n=$&half rise=1 td=88n
 meas tran tdnon when dn=$&half rise=1 td=88n

@@ -25,7 +25,9 @@ while k < nc
   let vnow = vlist[k]
   alterparam vc=$&vnow
   reset
-  tran 100p 120n
+
+  * long enough for nine edges of a ring near 90 MHz, the slowest seen at 0 V
+  tran 100p 140n
   meas tran ta when v(clkout)=$&vhalf rise=1 td=$&settle
   meas tran tb when v(clkout)=$&vhalf rise=9 td=$&settle
   meas tran da when v(div2)=$&vhalf rise=1 td=$&settle

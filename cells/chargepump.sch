@@ -46,7 +46,7 @@ C {lab_pin.sym} 640 430 0 1 {name=l19 lab=m1}
 C {lab_pin.sym} 640 400 0 1 {name=l20 lab=vss}
 T {One finger of MKD, so m1 sits
 at the vds of MCD} 560 445 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 400 0 0 {name=MK2 l=0.2u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 400 0 0 {name=MK2 l=0.2u w=1.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 400 0 0 {name=l21 lab=vcp}
 C {lab_pin.sym} 960 370 0 1 {name=l22 lab=p1}
 C {lab_pin.sym} 960 430 0 1 {name=l23 lab=vbp}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 1280 170 0 1 {name=l38 lab=rs5}
 C {lab_pin.sym} 1280 230 0 1 {name=l39 lab=p2}
 C {lab_pin.sym} 1280 200 0 1 {name=l40 lab=vdd}
 T {Copy of MD2 for the sink diode} 1200 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 400 0 0 {name=MK3 l=0.2u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 400 0 0 {name=MK3 l=0.2u w=1.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1240 400 0 0 {name=l41 lab=vcp}
 C {lab_pin.sym} 1280 370 0 1 {name=l42 lab=p2}
 C {lab_pin.sym} 1280 430 0 1 {name=l43 lab=vgn}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 320 770 0 1 {name=l64 lab=vcp}
 C {lab_pin.sym} 320 830 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 320 800 0 1 {name=l66 lab=vss}
 T {10 uA for the vcp leg} 240 845 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1000 0 0 {name=MBP l=0.2u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1000 0 0 {name=MBP l=0.2u w=1.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1000 0 0 {name=l67 lab=vcp}
 C {lab_pin.sym} 320 970 0 1 {name=l68 lab=pb}
 C {lab_pin.sym} 320 1030 0 1 {name=l69 lab=vcp}
@@ -179,19 +179,22 @@ C {lab_pin.sym} 940 970 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 940 1030 0 1 {name=l92 lab=pb}
 T {Holds pb while MAU pulls su} 880 1045 0 0 0.15 0.15 {}
 T {Up} 200 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1600 0 0 {name=MIUP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1600 0 0 {name=MIUP l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1600 0 0 {name=l93 lab=up_n}
 C {lab_pin.sym} 320 1570 0 1 {name=l94 lab=vdd}
 C {lab_pin.sym} 320 1630 0 1 {name=l95 lab=up}
 C {lab_pin.sym} 320 1600 0 1 {name=l96 lab=vdd}
-T {The pfd drives only this inverter,
-a load close to the old switch} 240 1645 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=MIUN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.1u slows the up turn-on to offset
+the pfd's late dn. With MIUN, 4.5 um
+on up_n, the same as on dn} 240 1645 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=MIUN l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1800 0 0 {name=l97 lab=up_n}
 C {lab_pin.sym} 320 1770 0 1 {name=l98 lab=up}
 C {lab_pin.sym} 320 1830 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 320 1800 0 1 {name=l100 lab=vss}
-T {Half of MIUP} 240 1845 0 0 0.15 0.15 {}
+T {up carries 22.5 um of gate against
+16 um on dnb, so 2.4u lets MKU
+turn off with MKD} 240 1845 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 1600 0 0 {name=MJUP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 1600 0 0 {name=l101 lab=up}
 C {lab_pin.sym} 640 1570 0 1 {name=l102 lab=vdd}
@@ -239,21 +242,29 @@ C {lab_pin.sym} 1600 1630 0 1 {name=l127 lab=pu}
 C {lab_pin.sym} 1600 1600 0 1 {name=l128 lab=vdd}
 T {Source 4 x 12u/0.5u in weak inversion,
 for headroom at 1.08 V and cp 0.8 V} 1520 1645 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 1800 0 0 {name=MKU l=0.2u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 1800 0 0 {name=MKU l=0.2u w=7u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 1800 0 0 {name=l129 lab=gcp}
 C {lab_pin.sym} 1600 1770 0 1 {name=l130 lab=pu}
 C {lab_pin.sym} 1600 1830 0 1 {name=l131 lab=cp}
 C {lab_pin.sym} 1600 1800 0 1 {name=l132 lab=vdd}
 T {Cascode, gate at vdd when off so
-that nothing leaks into cp.
-L 0.2u keeps its gate charge small} 1520 1845 0 0 0.15 0.15 {}
+that nothing leaks into cp. 4 x 1.75u
+puts as much charge into cp at
+turn-off as MKD takes out} 1520 1845 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 1600 0 0 {name=CKU model=cap_cmim w=1.4u l=1.4u m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 1570 0 1 {name=l197 lab=pu}
+C {lab_pin.sym} 1900 1630 0 1 {name=l198 lab=up}
+T {3 fF. Lifts pu as MKU turns on, with
+the channel charge that MCU would take
+300 ps to supply. Larger overshoots
+at 1.32 V} 1840 1645 0 0 0.15 0.15 {}
 T {Down} 200 2120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2200 0 0 {name=MIDP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 2200 0 0 {name=l133 lab=dn}
 C {lab_pin.sym} 320 2170 0 1 {name=l134 lab=vdd}
 C {lab_pin.sym} 320 2230 0 1 {name=l135 lab=dnb}
 C {lab_pin.sym} 320 2200 0 1 {name=l136 lab=vdd}
-T {As MIUP} 240 2245 0 0 0.15 0.15 {}
+T {3u with MIDN, 4.5 um on dn} 240 2245 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2400 0 0 {name=MIDN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 2400 0 0 {name=l137 lab=dn}
 C {lab_pin.sym} 320 2370 0 1 {name=l138 lab=dnb}
@@ -279,12 +290,13 @@ C {lab_pin.sym} 960 2230 0 1 {name=l151 lab=gcn}
 C {lab_pin.sym} 960 2200 0 1 {name=l152 lab=vcn}
 T {Passes vcn to the gate of MKD.
 Its well is tied to vcn} 880 2245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 2400 0 0 {name=MGDN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 2400 0 0 {name=MGDN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2400 0 0 {name=l153 lab=dnb}
 C {lab_pin.sym} 960 2370 0 1 {name=l154 lab=gcn}
 C {lab_pin.sym} 960 2430 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 960 2400 0 1 {name=l156 lab=vss}
-T {Turns MKD off} 880 2445 0 0 0.15 0.15 {}
+T {Turns MKD off. 1.5u sets the
+down tail equal to the up tail} 880 2445 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 2600 0 0 {name=MGDT l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2600 0 0 {name=l157 lab=dnd}
 C {lab_pin.sym} 960 2570 0 1 {name=l158 lab=vcn}
@@ -320,6 +332,12 @@ C {lab_pin.sym} 1600 2400 0 1 {name=l176 lab=vss}
 T {Cascode, gate at vss when off.
 8u/0.3u holds the match within
 5% at 1.08 V} 1520 2445 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 2200 0 0 {name=CKD model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 2170 0 1 {name=l199 lab=nd}
+C {lab_pin.sym} 1900 2230 0 1 {name=l200 lab=dnb}
+T {2.4 fF. Pulls nd down as MKD turns
+on. Sized with CKU, so that the up and
+down tails match} 1840 2245 0 0 0.15 0.15 {}
 T {Offset leg} 200 2920 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 300 3000 0 0 {name=R1 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 2970 0 1 {name=l177 lab=iref}

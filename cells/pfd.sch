@@ -293,10 +293,11 @@ about 5 kohm} 1220 1365 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1460 1350 0 0 {name=C1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1460 1320 0 1 {name=l211 lab=xr}
 C {lab_pin.sym} 1460 1380 0 1 {name=l212 lab=vss}
-T {Reset delay C, 13 fF: with R
-and the xd gate, an RC of
-about 100 ps in the 270 ps
-reset window at tt} 1400 1395 0 0 0.15 0.15 {}
+T {Reset delay C, 7u square, 75 fF.
+The reset window is 590 ps at tt
+and 890 ps at ss. The pump needs
+up to 610 ps (ss) to come within
+5% of full current} 1400 1395 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 1260 0 0 {name=M13p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1260 0 0 {name=l213 lab=xr}
 C {lab_pin.sym} 1660 1290 0 1 {name=l214 lab=xd}
