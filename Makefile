@@ -36,10 +36,10 @@ $(BUILD)/rtl/lockdetect.vvp: rtl/lockdetect.sv
 	iverilog -g2012 -o $@ $<
 
 # Simulations
-typical: netlist rtl
+typical: netlist rtl gds
 	signoff sim $(CONFIG) lock --corner $(TT)
 
-corners: netlist rtl
+corners: netlist rtl gds
 	signoff sim $(CONFIG) lock pumppfd
 
 # Tests of our own measurement code and RTL, then the sign-off

@@ -113,7 +113,10 @@ plan as written.
      - Once the core is drawn, its cells get their layout in the sign-off configuration, so the
        lock, vco, droop, startup and model benches simulate the extracted netlist built from
        source in CI, and the run fails when that netlist is missing.
-     - Not built yet: the core is not drawn (pending).
+     - The core is drawn (layout/core.tcl). Its cells have layout keys in the sign-off
+       configuration, so the lock, vco, droop, startup, pnoise and pumppfd benches simulate the
+       extraction that signoff builds from the GDS in every run, and the run fails without it.
+       The drawn-core configuration holds core_vco_range on it.
    * - R2
      - power_uw counted only the transistor blocks, since d_cosim draws no current. Blocks at
        420 uW and a detector at 140 uW make 560 uW, and the row still passed.
@@ -171,3 +174,87 @@ bench, which computes the margin from block simulations at every corner, is not 
        the transients reach C2 averaged over about 1 ns. In-phase ripple in the pumppfd bench fell
        from 0.43 mV to 0.04 mV at tt. The pole costs under 1 deg of margin at 1.9 MHz.
      - pumppfd prints ripple_inphase_mv at every corner; the lock bench prints ripple_mv.
+
+Review of the first closed loop
+-------------------------------
+
+A reader outside the work took the first closed loop (every row met at three corners on
+schematics) through the crossings of the specification's ranges and found eight more cases.
+Each is in the design now, except the two that belong to the lock detector and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The switched-off sink conducts backwards at low control voltage. With sd pulled to vdd, cp
+       becomes the sink's source, and the iref line (0.41 V at ff, 85 C) turns it on below
+       threshold: 407 nA into cp at 0.30 V at ff, 1.08 V, 85 C. The loop locks there near
+       0.32 V, with -306 ps of static phase error and 3.7 mV of ripple.
+     - high
+     - Switched-gate cascodes between each current transistor and cp, gates at the rail while
+       the pump is off, so no device touching cp conducts (see the design failures).
+     - pump_leak row on the pumpdc bench at the four corners in CI and at the six crossings
+       (doc/crossings.rst); the droop bench at the loop's own lock point and at 0.3 V; the lock
+       bench at ff_1p08V_85C, a CI corner.
+   * - L2
+     - When ref stops, the pump sinks for good and parks vc1 at 0 V, with all of vddh across the
+       hv gate, and rst_n cannot help since it also clears the detector.
+     - high
+     - The detector holds the pfd in reset while ref is absent and releases it on the first ref
+       edge.
+     - Not built or run yet; it comes with the detector's bench and flow (signoff/pending,
+       reference-loss).
+   * - L3
+     - A vddh ramp at 0.2 V/us needs 12 ns of fb lead, outside the detector's window, so lock
+       falls; with the pump held off C1 couples a ramp onto vc1 one for one.
+     - medium
+     - The port table limits the ramp to 0.05 V/us, and only before vdd or while the loop runs.
+     - The port table is changed. The model and transistor runs that show it are not run yet
+       (signoff/pending, vddh-ramp).
+   * - L4
+     - The vco bench stopped with "timestep too small" at ff, 1.08 V, 85 C, at the rst_n
+       release, and drove cp from an ideal source.
+     - medium
+     - The control comes through a kit resistor, and the ring is kicked at 4 ns, after the
+       release, through the first node's load inverter.
+     - vco bench at ff_1p08V_85C, a CI corner, and at the six crossings.
+   * - L5
+     - The pump-and-PFD bench held vctrl at 0.6 V and drove fb from an ideal pulse, and read up to
+       68 ps away from the lock bench's static phase error.
+     - high
+     - pumppfd finds the loop's own lock point on the core, drives fb from a toggle dff, loads
+       ref and fb with the detector's buffers and wires as in the loop, and reads spe_ps as the
+       input offset at which the net charge is zero. The mismatch row runs on it.
+     - The comparison below, from the CI run named there.
+   * - L6
+     - Up and down currents differed by 10% at ss and 11% at the crossing ss MOS with bcs
+       passives, and by up to 19% over 0.3 to 0.8 V.
+     - medium
+     - Cascoded reference diodes, one shared reference for up and down.
+     - pump_match row on the pumpdc bench at the four corners, and at the six crossings.
+   * - L7
+     - period_dev_ps came from one 10-cycle window, so it depended on where the 3 MHz vddh tone
+       fell (13.0 ps worst against 11.6 ps reported at tt).
+     - medium
+     - period_dev_ps and ripple_mv are the worst over every 10-cycle window from 1 us after the
+       flag to the end of the run.
+     - tests/test_lockmeasure.py (known ripple and period steps, a factor of 2, unequal
+       windows in both orders, disturbances before the span, a missing or garbled vctrl).
+   * - L8
+     - At the crossing sf the tail mismatch read 1.06 fC against the 1 fC row, and the start
+       from 0 V puts more than 3.3 V on the hv gate for 842 ns at ff.
+     - medium
+     - The pump's up and down turn-off paths are matched in delay and gate charge. The start
+       overstress follows from the specification's start condition and goes in the datasheet.
+       Parts of blocks that benches need are leaf cells (vcobias, vcostage, vcoload) that both
+       the vco and the benches instantiate.
+     - pump_tail_match row at the four corners and at the six crossings; the startup bench
+       prints hv_over_3p3_ns at every corner. The datasheet is not built yet.
+
+L5_TABLE

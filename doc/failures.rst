@@ -158,3 +158,41 @@ middle of their diffusion or by their drain label. Gate contacts without vias ar
 small pads (M1.d); connectors now cover their pads. In the first dff the ck and ckb tracks ran
 0.21 um apart with 2.9 fF between them, and the divider stopped at 900 MHz at ss; 0.41 um apart
 they couple 1.8 fF and it divides to 1.0 GHz.
+
+Pump tails unequal after the cascode change
+-------------------------------------------
+
+With the switched cascodes, pumppfd read the up tail 1.2 to 2.2 fC above the down tail at every
+corner and crossing, against the 1 fC row. Three things added up: the node that drives the up
+cascode's gate carried 22.5 um of gate against 16.5 um on the down side, behind the same small
+pull-down, so the up cascode turned off 10 to 15 ps later, in the middle of the turn-off spike;
+the up cascode's gate swings further (vcp to vdd) and was wider; and each cascode, as it turned
+on, pulled its source node by its own channel charge, which the current source then needed 300 to
+400 ps to restore. The pull-down was widened to its load, the up cascode narrowed from 10 to
+7 um, and two small cap_cmim from the cascode sources to the gate drive now supply the channel
+charge. The tails match within 0.3 fC at the four corners and six crossings. A first try with
+larger capacitors made the up side turn on so fast that it no longer offset the pfd's late dn,
+and spe moved to -141 ps at ss, 1.08 V, 85 C.
+
+Reset window too short for the new pump
+---------------------------------------
+
+The cascoded pump needs 300 to 600 ps to reach full current, longer than the pfd's 200 to 400 ps
+reset window, so much of each pulse's charge arrived after the pfd's off edge. The reset delay
+capacitor went from 3 x 3 um to 7 x 7 um, and t_rst now reads 440 to 890 ps over corners and
+crossings.
+
+Lock point search stopped in one mismatch sample
+------------------------------------------------
+
+In a 30-sample mismatch run of pumppfd at tt, one sample stopped with "timestep too small" on
+the vddh source during the lock point search, while the pump sat idle. The search's transients
+now run with an 80 ps step cap, in pumppfd and in droop, and the sample then finishes.
+
+pumppfd read the down current during its turn-on
+------------------------------------------------
+
+pumppfd reads Icp from one cycle with fb 3 ns late and one with fb 3 ns early. At ss the down
+side still turned on inside its averaging window and read 23 uA against 36 uA at DC, which skews
+the conversion of net charge into spe_ps. fb is now 4 ns late and early, and each window starts
+at least 1.5 ns after its side turns on.

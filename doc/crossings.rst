@@ -1,0 +1,162 @@
+Crossings
+=========
+
+CI holds every row at four corners: tt (1.2 V, 27 C), ss at 1.08 V and -40 C with wcs passives,
+ff at 1.32 V and 85 C with bcs passives, and ff at 1.08 V and 85 C with bcs passives, where the
+loop locks lowest. The specification's ranges allow more combinations, so each block's shortest
+bench was also run once at six crossings, outside CI, on the drawn core's extraction.
+
+Every figure below comes from one run of ``signoff sim`` on a scratch configuration that holds
+the project's library and benches with the crossings as its corners, at commit 5e0cfcf of the
+design (the pump with matched turn-off and the 6.5 uA VCO offset), on 2026-12-23. The blocks
+were run together (pumpdc, pumppfd, droop and vco), and the lock bench ran separately at the
+crossings with the highest and the lowest vctrl_200_v. Mismatch was not simulated in these runs.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - leak_na
+     - match_pct
+     - tail_mismatch_fc
+     - spe_ps
+     - t_rst_ps
+     - droop_mv (lock, 0.3 V)
+     - vctrl_200_v
+     - kv_mhz_per_v
+     - f0_mhz
+     - fmax_mhz
+     - rise_ps
+   * - ss, 1.32 V, -40 C, wcs, vddh 3.6
+     - 0.0007
+     - 1.35
+     - +0.24
+     - 30.4
+     - 669
+     - below 0.002, below 0.002
+     - 0.557
+     - 445
+     - 104
+     - 437
+     - 84
+   * - ss, 1.08 V, 85 C, wcs, vddh 3.0
+     - 0.029
+     - 3.16
+     - -0.05
+     - 5.5
+     - 827
+     - below 0.002, below 0.002
+     - 0.443
+     - 369
+     - 126
+     - 326
+     - 136
+   * - sf, 1.2 V, 27 C
+     - 0.007
+     - 1.61
+     - +0.13
+     - 1.3
+     - 604
+     - below 0.002, below 0.002
+     - 0.463
+     - 492
+     - 110
+     - 463
+     - 81
+   * - fs, 1.2 V, 27 C
+     - 0.003
+     - 1.91
+     - +0.29
+     - 27.3
+     - 570
+     - below 0.002, below 0.002
+     - 0.406
+     - 484
+     - 116
+     - 441
+     - 97
+   * - ff MOS, wcs passives, 1.32 V, 85 C, vddh 3.6
+     - 0.081
+     - 2.74
+     - +0.02
+     - -3.2
+     - 580
+     - below 0.002, below 0.002
+     - 0.481
+     - 420
+     - 89
+     - 467
+     - 67
+   * - ss MOS, bcs passives, 1.08 V, -40 C, vddh 3.0
+     - 0.0004
+     - 2.05
+     - +0.25
+     - 17.1
+     - 696
+     - below 0.002, below 0.002
+     - 0.536
+     - 452
+     - 113
+     - 331
+     - 125
+
+Every row that these benches carry holds at every crossing: leak at most 20 nA, match within
+5%, tails within 1 fC, spe within 100 ps, vctrl_200_v within 0.3 to 0.8 V, and the first
+divider dividing by exactly 2 with vctrl at vdd (div2_ratio 0.9998 to 1). The droop bench reads
+its drift as the difference of two 50 ns averages of vctrl, and at every crossing that
+difference was at the simulator's resolution (0.0004 to 0.0012 mV, reltol 1e-4), so the droop is
+given as below 0.002 mV. The first vco run at ff MOS with wcs passives found no ninth clkout edge
+at 0 V within its 120 ns run (the ring runs at 89 MHz there), so the coarse sweep's points now
+run for 140 ns; the figures above come from the run after that change.
+
+Lock
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - lock_us
+     - spe_ps
+     - ripple_mv
+     - period_dev_ps
+     - power_uw
+     - hv_vgs_v
+     - cpu_s
+   * - ss, 1.32 V, -40 C (highest vctrl_200_v, 0.557 V)
+     - 2.71
+     - 24.7
+     - 0.759
+     - 16.0
+     - 449
+     - 3.04
+     - 904
+   * - fs, 1.2 V, 27 C (lowest vctrl_200_v, 0.406 V)
+     - 2.23
+     - 24.3
+     - 0.850
+     - 12.9
+     - 403
+     - 2.90
+     - 866
+
+pumppfd's spe_ps agrees with the lock bench's within 6 ps at both crossings (30.4 against
+24.7 ps, and 27.3 against 24.3 ps). power_uw includes the detector's 150 uW allowance.
+
+Gate capacitance after extraction
+---------------------------------
+
+signoff writes pre_layout=0 on every extracted MOS, which takes the gate overlap and fringe
+estimate out of the kit's model, and Magic's capacitance-only extraction does not put that
+capacitance back, so the extracted ring runs about 30% faster than the same layout with the
+estimate kept. To see that the lock range does not depend on which reading is right, the vco
+bench was run once on the extracted vco, outbuf and dff with every pre_layout=0 changed to
+pre_layout=1 (a scratch configuration naming those netlists, signoff sim at the four CI
+corners, on 2026-12-23, at commit 091a27a, whose core and offset leg are the ones above). It
+read vctrl_200_v of 0.571 V (tt), about 0.73 V
+(ss, 1.08 V, -40 C, read from the sweep since the run was stopped before its fine steps), 0.586 V
+(ff, 1.32 V, 85 C) and 0.459 V (ff, 1.08 V, 85 C). Both readings keep the lock point inside
+0.3 to 0.8 V at every corner.

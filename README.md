@@ -25,60 +25,38 @@ lockdetect (SystemVerilog): ref, fb, clkout, rst_n ─► lock
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit 38399d5 on
-2026-12-23, which ended in SIGNOFF OPEN. All of them are measured on schematics with estimated
-wire loads, since the core is not drawn yet. pn_1mhz_dbc is an estimate from .noise.
-
-| Figure | Limit | tt 1.2 V 27 C | ss 1.08 V -40 C | ff 1.32 V 85 C | From |
-|---|---|---|---|---|---|
-| lock_us | at most 4 us | 1.91 | 2.31 | 1.95 | schematic, lock bench |
-| spe_ps | -100 to 100 ps | -31.9 | -35.9 | -36.2 | schematic, lock bench |
-| spe_ps, 30 mismatch samples (3 sigma) | -100 to 100 ps | 38.6 | | | schematic, pumppfd bench |
-| ripple_mv | at most 1 mV | 0.646 | 0.730 | 0.725 | schematic, lock bench, 0.5 mV vddh tone |
-| period_dev_ps | at most 30 ps | 11.6 | 7.9 | 9.5 | schematic, lock bench, 0.5 mV vddh tone |
-| power_uw | at most 500 uW at tt | 361 | 327 | 430 | schematic, lock bench, with the detector's 150 uW budget added |
-| vctrl_200_v | 0.3 to 0.8 V | 0.435 | 0.590 | 0.450 | schematic, vco bench |
-| kv_mhz_per_v | 250 to 450 (design target) | 364 | 300 | 370 | schematic, vco bench |
-| f0_mhz | 110 to 140 at tt (design target) | 134 | 127 | 108 | schematic, vco bench |
-| fmax_mhz | | 377 | 267 | 428 | schematic, vco bench |
-| droop_mv | at most 0.5 mV | 0.006 | 0.0001 | 0.066 | schematic, droop bench |
-| first_fb_ns | at most 1000 ns | 166 | 233 | 193 | schematic, startup bench |
-| pn_1mhz_dbc | -95 dBc/Hz (stretch) | -87.8 | -83.5 | -88.7 | schematic, pnoise bench, estimate |
-
-The same run measured the pump's up tail 0.69, 0.72 and 0.51 fC above its down tail at tt, ss and
-ff (the design allows 1 fC), and a reset window of 273, 400 and 203 ps. Each lock run took 721 to
-770 s of CPU. At ff the start from 0 V control puts more than 3.3 V across the hv gate oxide for
-842 ns, since vddh is 3.6 V and vc1 starts at 0 V.
-
-The phase-noise stretch figure is missed at every corner. The bias chain's noise, referred to
-vctrl and multiplied by Kv, dominates it.
+RESULTS_SECTION
 
 ## Set-up
 
-The IHP SG13G2 kit must be under PDK_ROOT, with ngspice 45, xschem, Icarus Verilog and the
-`signoff` command on the path. Then:
+The IHP SG13G2 kit must be under PDK_ROOT, with ngspice 45, xschem, Magic, KLayout's Python
+module, Icarus Verilog and the `signoff` command on the path. Then:
 
 ```
 export PDK_ROOT=/opt/pdk
+make typical
 make test
 ```
 
-`make test` netlists the schematics, runs the tests of the project's own measurement code and the
-lock detector's Icarus testbench, runs `signoff run signoff/nostarve.toml` and prints the open
-items of signoff/pending. CI runs the same command through .ci/run, which also installs the
-Debian packages that the checks use.
+`make typical` is the main job. It locks the whole PLL at 1.2 V and 27 C in ngspice, with the
+drawn core extracted, and prints its figures. `make test` netlists the schematics, draws the core,
+runs the tests of the project's own measurement code and the lock detector's Icarus testbench,
+runs `signoff run` on both configurations (signoff/nostarve.toml for the PLL, and
+signoff/nostarve_core.toml for the drawn core) and prints the open items of signoff/pending. CI
+runs the same command through .ci/run, which also installs the Debian packages that the checks
+use.
 
-`signoff` is a tool that the project needs. It judges every row of the specification at the
-typical, slow and fast corners and over fixed-seed mismatch. Its last line gives the verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
-signoff/pending, with its reason.
+`signoff` is a tool that the project needs. It judges every row of the specification at each
+corner, over fixed-seed mismatch, and on the drawn core after DRC, LVS and extraction. Its last
+line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
+item is listed in signoff/pending, with its reason.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | Core, 1.08 to 1.32 V |
-| vddh | supply | Capacitor rail, 3.0 to 3.6 V, no DC load. It must ramp no faster than 0.2 V/us, and carry no more than 0.5 mV peak-to-peak of ripple between 0.1 and 20 MHz |
+| vddh | supply | Capacitor rail, 3.0 to 3.6 V, no DC load. It must ramp no faster than 0.05 V/us, and only before vdd or while the loop runs, and carry no more than 0.5 mV peak-to-peak of ripple between 0.1 and 20 MHz |
 | iref | input | Bias current, 10 uA sunk into the IP |
 | ref | input | 25 MHz reference, CMOS levels |
 | rst_n | input | Active-low reset of the pfd, the divider and the lock detector |
@@ -87,38 +65,71 @@ signoff/pending, with its reason.
 | fb | output | Divided clock at 25 MHz, for the lock detector and for test |
 
 While rst_n is low the pfd is held in reset, so the pump is off and the control voltage holds.
-The system should assert rst_n when lock falls (for example when ref stops), so that the pump
-cannot park the control voltage at 0 V.
+With the pump held off, C1 couples a vddh ramp onto vc1 almost one for one, which is why vddh
+may only move before vdd or while the loop runs. Until the lock detector holds the pfd in reset
+by itself while ref is absent (signoff/pending, reference-loss), the system should assert rst_n
+when lock falls, so that the pump cannot park the control voltage at 0 V.
 
 The vddh ripple limit comes from the loop filter itself. C1 is referred to vddh, so ripple on the
 rail between the loop bandwidth and the pole of R1 and C2 (about 13 MHz) reaches the control node
 almost one for one, and the loop answers it with correction pulses. The lock bench applies the
-allowed 0.5 mV as a 3 MHz tone. In runs of the lock bench on the schematic with vddh_ripple_mv
-set to 0, 0.2 and 0.5 mV (signoff sim, before the outbuf was widened and before the CI run of the
-results table), the control ripple at tt read 0.07, 0.35 and 0.72 mV. No other tone
-frequency has been run yet.
+allowed 0.5 mV as a 3 MHz tone at every corner. No other tone frequency has been run yet.
 
 ## Design
 
-The loop has Icp = 40 uA (4 x iref), R1 = 5 kohm (rppd), C1 = 60 pF of hv gate, C2 = 2.4 pF of
-cap_cmim and a VCO gain of 250 to 450 MHz/V, so its crossover lies between 1.0 and 1.9 MHz. The
-pump is source-switched, and its up and down tails are matched in W L Cox Vov. R2 (2 kohm) and C3
-(0.5 pF) form a pole near 190 MHz at the pump output, so the pump's switching transients reach
-the control node averaged over a nanosecond. The VCO's input is an rppd-degenerated NMOS, and a
-separate offset leg from iref starts the ring at about 67% of 200 MHz at 0 V control.
+The loop has Icp of 34 to 36 uA (mirrored from iref), R1 = 5 kohm (rppd), C1 = 60 pF of hv gate,
+C2 = 2.4 pF of cap_cmim and, on the extracted core, a VCO gain of 390 to 510 MHz/V at the lock
+point. Kv Icp R1 stays inside the range over which the filter was checked for phase margin.
+R2 (2 kohm) and C3 (0.5 pF) form a pole near 150 MHz at the pump output, so the pump's switching
+transients reach the control node averaged over a nanosecond.
+
+The pump is source-switched. Between each current transistor and the output sits a short
+cascode whose gate is switched with the pump, to its bias while the pump is on and to the rail
+while it is off, so no device that touches cp can conduct while the pump is off, at any control
+voltage. The off source node is held at its on voltage, so the pump turns on without first
+recharging it. All reference diodes are cascoded and up and down share one reference, so the
+two currents match within 4% over 0.3 to 0.8 V. Small capacitors from the cascode sources to the
+gate drive supply the cascodes' channel charge, and the up and down turn-off paths are matched
+in delay and gate charge, so the charge each side delivers after the pfd's off edge matches
+within 0.3 fC. The pfd's reset window is 440 to 890 ps over corners, long enough for the pump to
+reach full current inside it.
+
+The VCO's input is an rppd-degenerated NMOS, and a separate offset leg sinks 6.5 uA (0.65 of
+iref), so the ring starts near 57% of 200 MHz at 0 V control at tt.
 
 | Block | Cell | Contents |
 |---|---|---|
-| pfd | cells/pfd.sch | Nine-gate NAND detector, reset delay of about 270 ps, rst_n holds it reset |
-| chargepump | cells/chargepump.sch | iref mirrors for the pump and for the VCO offset, source-switched up and down legs |
+| pfd | cells/pfd.sch | Nine-gate NAND detector, reset delay from an rppd and cap_cmim, rst_n holds it reset |
+| chargepump | cells/chargepump.sch | Cascoded iref mirrors, switched-gate cascodes, source switches, the VCO offset leg |
 | loopfilter | cells/loopfilter.sch | R2 and C3 at the pump output, C2 and R1 to the hv PMOS array C1 |
-| vco | cells/vco.sch | Five current-starved stages, degenerated input, dummy loads on every ring node |
+| vcobias | cells/vcobias.sch | Degenerated input MIN with RS, PMOS diode MPD, mirror MPM, NMOS diode MND |
+| vcostage | cells/vcostage.sch | One current-starved ring stage |
+| vcoload | cells/vcoload.sch | Minimum inverter, one on every ring node; the last drives the outbuf |
+| vco | spice/vco.spice | vcobias, five vcostage slices in a ring, five vcoload |
 | outbuf | cells/outbuf.sch | Tapered inverter chain to 200 fF |
 | dff | cells/dff.sch | Static master-slave flip-flop with active-low reset, wired to toggle |
 | lockdetect | rtl/lockdetect.sv | Synchronised ref and fb, signed distance within one clkout cycle, 16 good cycles set lock and two misses clear it |
 
 spice/core.spice holds the vco, the outbuf and the first dff, and spice/pll.spice the top level
-(nostarve). Wire loads are estimated and placed in these files and in the cells.
+(nostarve). The wiring between the core's three cells and every wire outside the core are
+estimated loads in these files and in the undrawn cells.
+
+## Layout
+
+The core (vco, outbuf, first dff) is drawn by layout/core.tcl, one Magic script that places the
+kit's device generators and writes each cell's GDS into build/gds (`make gds`). The vco's
+PMOS starve devices sit in one row with MPD and MPM and a dummy at each end, and the NMOS starve
+devices with MND likewise. The five stages are identical slices, each with its node load below
+it, and the return wire n5 runs on metal4. RS is one rppd generator call of five 15 um segments
+beside MIN. A closed substrate guard ring surrounds the ring and its bias, and the outbuf sits
+outside it with its own supply straps for its last two stages. Every bench that uses the core
+simulates the extracted netlists, which signoff builds from this GDS in every run.
+
+LAYOUT_FIGURES
+
+![Drawn core: vco inside its guard ring, outbuf, dff](doc/core_layout.png)
+
+The picture is generated by layout/picture.py (`make picture`).
 
 ## Benches
 
@@ -126,14 +137,20 @@ spice/core.spice holds the vco, the outbuf and the first dff, and spice/pll.spic
 |---|---|---|
 | lock | whole PLL from 0 V control, detector in the loop through d_cosim, 6.5 us | lock_us, spe_ps, ripple_mv, period_dev_ps, power_uw, slips, slip_last_us, flag_us, fold_p0_ps to fold_p7_ps, hv_vgs_v, points, cpu_s |
 | startup | whole PLL, vddh present, vdd and iref ramp in 100 ns, 1.5 us | first_fb_ns, hv_over_3p3_ns |
-| vco | core with 200 fF, vctrl set through the loop filter from 0 V to vdd | vctrl_200_v, kv_mhz_per_v, f0_mhz, fmax_mhz, div2_fmax_mhz |
-| pumppfd | pfd, pump and filter with in-phase inputs, the vco's bias section as load, 30 mismatch samples at tt | spe_ps, up and down charge inside and after the reset window, t_rst_ps |
-| droop | pump held off by reset at 0.45 V, 1 us | droop_mv, leakage_na |
+| vco | core with 200 fF, vctrl set through a kit resistor into the loop filter from 0 V to vdd | vctrl_200_v, kv_mhz_per_v, f0_mhz, fmax_mhz, div2_ratio, rise_ps, fall_ps |
+| pumpdc | held-off pump and each side alone at DC, cp swept from 0.3 to 0.8 V | leak_na, match_pct, iup_ua and idn_ua at 0.3, 0.55 and 0.8 V |
+| pumppfd | pfd, pump, filter and core at the loop's own lock point, fb from a toggle dff, 30 mismatch samples at tt | spe_ps, the charge of each side inside and after the reset window, tail_mismatch_fc, t_rst_ps |
+| droop | pump held off by reset, 1 us at the loop's own lock point and at 0.3 V | droop_mv, droop_0p3v_mv, leakage_na |
 | pnoise | .noise of one biased ring stage, an estimate | pn_1mhz_dbc |
 
+The drawn-core configuration runs its own vco bench (benches/vcocore.sp) on the drawn cells alone,
+with the offset current from the bench, and shares the sweep (benches/vcosweep.inc) with the vco
+bench. The benches that need the lock point find it themselves by a secant search on the core.
+
 The lock bench's post script, benches/lockmeasure.py, takes the lock time, the slips and the
-in-lock figures from the raw file. Its tests are in tests/test_lockmeasure.py. "In lock" means
-the 10 reference cycles from 6.0 to 6.4 us.
+in-lock figures from the raw file. Its tests are in tests/test_lockmeasure.py. "In lock" runs
+from 1 us after the lock flag rises to the end of the run. period_dev_ps and ripple_mv are the
+worst over every window of 10 reference cycles in that span, and spe_ps is its mean.
 
 ## Make targets
 
@@ -141,15 +158,19 @@ the 10 reference cycles from 6.0 to 6.4 us.
 |---|---|
 | make typical | the lock bench at tt, printing its figures |
 | make corners | the lock and pumppfd benches at every corner, with mismatch on the pump and pfd |
-| make test | netlists, unit tests, signoff run, open items |
-| make layout, make model, make lockdetect, make datasheet | not built yet; each says so and exits non-zero |
+| make gds | draws the core and writes the GDS of each drawn cell |
+| make layout | make gds, then DRC, LVS, extraction and the core's vco row (signoff/nostarve_core.toml) |
+| make picture | the layout picture in doc/ |
+| make test | netlists, layout, unit tests, both sign-off configurations, open items |
+| make model, make lockdetect, make datasheet | not built yet; each says so and exits non-zero |
 
 ## Open items
 
-signoff/pending lists every row and part that is not met or not built yet. The core is not drawn
-yet, so every figure above comes from schematics with estimated wire loads. The real-number model,
-the lock detector's flow and its bench around the model, the planted faults and the datasheet
-come later.
+signoff/pending lists every row and part that is not met or not built yet. The real-number model,
+the lock detector's reference-loss output, flow and bench around the model, the vddh ramp and
+sequencing runs, the last two planted faults and the datasheet come later. The design review
+and its coverage are in doc/design_review.rst, the crossing runs in doc/crossings.rst and the
+design failures met so far in doc/failures.rst.
 
 The design follows two papers, cited by title: "Impact of Gate Tunneling Leakage on Performances
 of Phase Locked Loop Circuit in Nanoscale CMOS Technology" (the 25 MHz x 8 loop and MOS
