@@ -1,7 +1,7 @@
 nostarve droop: pump held off by reset, control drift over 1 us at the loop's lock point and at 0.3 V
 .include $ROOT/spice/core.spice
 
-.param vc=0.45 rhold=2k
+.param vc=0.45 rhold=2k kick=1
 .option method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
@@ -20,7 +20,10 @@ xpfd ref fb rst_n up_n dn vdd 0 pfd
 xcp up_n dn iref ioff cp vdd 0 chargepump
 xlf cp vctrl vc1 vddh 0 loopfilter
 
-* the ring runs, so its input stage and offset leg load vctrl as in lock
+* the core's input stage and offset leg load vctrl as in lock. Its ring is kicked
+* only for the lock point search; in the droop runs it rests balanced, so vctrl
+* sees the input stage's DC load without the ring's kickback, at a fraction of
+* the CPU time
 vrun run 0 {vdd}
 xcore vctrl ioff run clkout div2 vdd 0 core
 cload clkout 0 200f
@@ -31,7 +34,7 @@ vhold hold 0 {vc}
 rhold hold cp {rhold}
 
 * ring kick through the first node's load inverter, at 4 ns
-vkick kickg 0 pulse(0 {vdd} 4n 50p 50p 0.5n 1)
+vkick kickg 0 pulse(0 {vdd*kick} 4n 50p 50p 0.5n 1)
 xkick xcore.xvco.dummy1 kickg 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 .ic v(cp)={vc} v(vctrl)={vc} v(vc1)={vc}
@@ -87,6 +90,7 @@ let flock_mhz = frun[4] / 1e6
 
 * droop at the lock point, then at the bottom of the control range
 alterparam rhold=1e10
+alterparam kick=0
 let vpoint = vector(2)
 let vpoint[0] = vlock
 let vpoint[1] = 0.3
@@ -98,7 +102,7 @@ while k < 2
   reset
   tran 1n 1.25u
 
-  * averages over 50 ns at each end of the 1 us window take out the ring's kickback
+  * averages over 50 ns at each end of the 1 us window
   meas tran vstart avg v(vctrl) from=200n to=250n
   meas tran vend avg v(vctrl) from=1.2u to=1.25u
   let dv = vend - vstart

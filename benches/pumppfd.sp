@@ -1,6 +1,11 @@
 nostarve pump and pfd: net charge per cycle at the loop's own lock point, fb from a toggle dff
 .include $ROOT/spice/core.spice
 .option method=gear reltol=1e-4
+
+* 1 Tohm from every node to ground: the idle pump's output is a node of a few fF
+* between off devices, on which some mismatch samples stopped with "timestep too
+* small"; it carries under 1 pA, under 0.05 aC in a reference cycle
+.option rshunt=1e12
 .param vc=0.45 rhold=2k run=1 kick=1
 
 * supplies and bias

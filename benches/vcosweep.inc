@@ -31,9 +31,9 @@ while k < nc
   meas tran ta when v(clkout)=$&vhalf rise=1 td=$&settle
   meas tran tb when v(clkout)=$&vhalf rise=9 td=$&settle
   meas tran da when v(div2)=$&vhalf rise=1 td=$&settle
-  meas tran db when v(div2)=$&vhalf rise=5 td=$&settle
+  meas tran db when v(div2)=$&vhalf rise=3 td=$&settle
   let fnow = 8 / (tb - ta)
-  let fd = 4 / (db - da)
+  let fd = 2 / (db - da)
   set ftext = "$&fnow"
   set fdtext = "$&fd"
   setplot const

@@ -196,3 +196,30 @@ pumppfd reads Icp from one cycle with fb 3 ns late and one with fb 3 ns early. A
 side still turned on inside its averaging window and read 23 uA against 36 uA at DC, which skews
 the conversion of net charge into spe_ps. fb is now 4 ns late and early, and each window starts
 at least 1.5 ns after its side turns on.
+
+Another mismatch sample stopped in the CI run
+---------------------------------------------
+
+The first clean-clone CI run (commit 9f384f1) lost sample 23 of static_phase_error_mismatch at
+tt to "timestep too small" in the lock point search, with the step cap in place. The idle pump's
+output is a node of a few fF between devices that are all off, and the solver lost it. Rerun
+alone, the sample stopped the same way; with a 1 Tohm shunt from every node to ground
+(.option rshunt=1e12) it finished, as it did with a 50 pF or with no hold capacitor. The shunt
+carries under 1 pA at 0.8 V, under 0.05 aC in a reference cycle, and stays in pumppfd.
+
+droop made CI too slow
+----------------------
+
+droop ran the ring for the whole 1.25 us of each droop window so that the input stage loaded
+vctrl as in lock, and at four corners it took 1300 CPU seconds, a quarter of the CI run's budget.
+The ring is now kicked only during the lock point search; in the droop windows it rests
+balanced, and vctrl sees the input stage's DC load without the ring's kickback. The planted
+thin-oxide capacitor still fails the droop row.
+
+Core vco bench lost its divider measure at ff, 1.32 V, 85 C
+-----------------------------------------------------------
+
+In the same CI run the core configuration's vco bench found no fifth rising edge of div2 in the
+120 ns after its settling time at one point of the sweep at ff, 1.32 V, 85 C, and the row
+core_vco_range had no value there. The divider's frequency now comes from its first and third
+rising edges; with it, vctrl_200_v read 0.471 V at that corner.
