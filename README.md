@@ -25,7 +25,34 @@ lockdetect (SystemVerilog): ref, fb, clkout, rst_n ─► lock
 
 ## Results
 
-RESULTS_SECTION
+The figures below come from one `make test` run through .ci/run on a clean clone of commit
+e1fec76 (2026-12-23, 28.4 min on 8 cores). The vco, outbuf and first dff are simulated from
+their extracted netlists (Magic, capacitance only) and the pfd, pump and loop filter from their
+schematics, so each row names the netlists in its bench. Every lock run starts from 0 V control.
+
+| Row | Limit | tt 1.2 V 27 C | ss 1.08 V -40 C | ff 1.32 V 85 C | ff 1.08 V 85 C | Netlist |
+|---|---|---|---|---|---|---|
+| Lock time (us) | at most 4 | 2.31 | 2.79 | 2.07 | 1.95 | extracted core |
+| Static phase error (ps) | -100 to 100 | 15.6 | 28.3 | -7.3 | -17.3 | extracted core |
+| Control ripple, pk-pk (mV) | at most 1 | 0.758 | 0.836 | 0.887 | 0.888 | extracted core |
+| Period deviation, 10 ref cycles (ps) | at most 30 | 13.9 | 13.7 | 11.8 | 12.9 | extracted core |
+| Power in lock (uW) | at most 500 | 403.4 | | | | extracted core |
+| vctrl at 200 MHz (V) | 0.3 to 0.8 | 0.433 | 0.563 | 0.445 | 0.326 | extracted core |
+| Droop in 1 us, pump off (mV) | at most 0.5 | 0.000 | 0.000 | 0.001 | 0.001 | extracted core |
+| First fb edge after power-up (ns) | at most 1000 | 180 | 280 | 177 | 187 | extracted core |
+| Pump off, current into cp (nA) | at most 20 | 0.003 | 0.0004 | 0.097 | 0.073 | schematic pump, extracted vcobias |
+| Iup against Idn, 0.3 to 0.8 V (%) | at most 5 | 1.76 | 1.99 | 2.43 | 3.92 | schematic pump, extracted vcobias |
+| Tail charge, up less down (fC) | -1 to 1 | 0.217 | 0.135 | 0.165 | 0.083 | extracted core |
+| Pump and pfd static phase error (ps) | -100 to 100 | 17.9 | 23.8 | -9.6 | -20.0 | extracted core |
+| Divider speed, div2 over half the vco | 0.99 to 1.01 | 1.0000 | 1.0001 | 1.0000 | 0.9999 | extracted core |
+| Phase noise at 1 MHz, estimate (dBc/Hz) | at most -95 (stretch) | -87.0 | -83.2 | -88.0 | -86.4 | extracted core |
+
+Over 30 fixed-seed mismatch samples of the pump and pfd at tt, the static phase error reads
+-30.5 to 59.6 ps at 3 sigma (limit -100 to 100). The vco's gain at the lock point is 396 to 509
+MHz/V, f0 at 0 V control 89 to 118 MHz and fmax at vdd 307 to 525 MHz. The phase-noise rows are
+stretch goals and stay missed (signoff/pending). Each lock run takes 885 to 1060 CPU seconds
+and prints them as cpu_s. The phase margin, the model's agreement and the lock detector's rows
+are not built yet and stand in signoff/pending.
 
 ## Set-up
 
@@ -78,8 +105,8 @@ allowed 0.5 mV as a 3 MHz tone at every corner. No other tone frequency has been
 ## Design
 
 The loop has Icp of 34 to 36 uA (mirrored from iref), R1 = 5 kohm (rppd), C1 = 60 pF of hv gate,
-C2 = 2.4 pF of cap_cmim and, on the extracted core, a VCO gain of 390 to 510 MHz/V at the lock
-point. Kv Icp R1 stays inside the range over which the filter was checked for phase margin.
+C2 = 2.4 pF of cap_cmim and, on the extracted core, a VCO gain of 396 to 509 MHz/V at the lock
+point (the run named under Results). Kv Icp R1 stays inside the range over which the filter was checked for phase margin.
 R2 (2 kohm) and C3 (0.5 pF) form a pole near 150 MHz at the pump output, so the pump's switching
 transients reach the control node averaged over a nanosecond.
 
@@ -125,7 +152,23 @@ beside MIN. A closed substrate guard ring surrounds the ring and its bias, and t
 outside it with its own supply straps for its last two stages. Every bench that uses the core
 simulates the extracted netlists, which signoff builds from this GDS in every run.
 
-LAYOUT_FIGURES
+In the same run, signoff's KLayout DRC and netgen LVS passed on all six drawn cells, and the
+drawn core's own configuration (signoff/nostarve_core.toml) read vctrl at 200 MHz of 0.447 V at
+tt, 0.558 V at ss and 0.471 V at ff on the vco, outbuf and dff alone (limit 0.3 to 0.8 V).
+
+| Cell | Area (um2) | Wiring capacitance of the cell's own drawing (fF) |
+|---|---|---|
+| vco (vcobias, five vcostage and five vcoload) | 602.3 | 53.9 |
+| vcobias | 277.1 | 20.3 |
+| vcostage | 33.2 | 4.3 |
+| vcoload | 8.0 | 1.0 |
+| outbuf | 95.9 | 13.5 |
+| dff | 121.6 | 25.0 |
+
+The three cells placed side by side make a core of 45.4 x 19.4 um (881 um2), as layout/core.tcl
+reports. In the extracted vco of that run the ring's return node n5 carries 3.34 fF of wiring
+against 2.60 to 2.62 fF on the other four nodes; the difference is stated, not matched by the
+dummies.
 
 ![Drawn core: vco inside its guard ring, outbuf, dff](doc/core_layout.png)
 
