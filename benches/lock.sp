@@ -1,36 +1,16 @@
 nostarve lock: whole PLL from 0 V control, lock detector in the loop
-.include ../spice/pll.spice
-.include lockdetect_cosim.spice
+.include lockloop.inc
 
 .param vddh_ripple_mv=0.5 ripple_hz=3meg
 * trapezoidal at reltol 1e-4 reads ring periods as gear does, in three quarters of the time
 .option method=trap reltol=1e-4
 
-* core supply through 1 ohm, with on-chip decoupling
-vsup vsup 0 pwl(0 0 20n {vdd})
-rsup vsup vdd 1
-xdecap vdd 0 cap_cmim w=60e-6 l=60e-6 m=3
-
 * capacitor rail, present from the start, with its allowed ripple
 vhv vddh 0 dc {vddh} sin({vddh} {vddh_ripple_mv*0.5e-3} {ripple_hz} 200n)
 
-* bias, drawn from the core supply
-iref vdd iref pwl(0 0 20n 10u)
-
-* 25 MHz reference: 100 ps edges through 200 ohm
+* 25 MHz reference with 100 ps edges
 vref refgen 0 pulse(0 {vdd} 50n 100p 100p 19.9n 40n)
-rref refgen ref 200
 
-* reset from system logic, through 200 ohm
-vrst rstgen 0 pwl(0 0 40n 0 40.1n {vdd})
-rrst rstgen rst_n 200
-
-xdut ref rst_n iref clkout fb vdd vddh 0 nostarve
-xload clkout 0 cap_cmim w=11.5e-6 l=11.5e-6
-
-xdetect clkout ref fb rst_n lock vdd 0 lockdetect_cosim
-
-.ic v(xdut.cp)=0 v(xdut.vctrl)=0 v(xdut.vc1)=0
 .tran 100p 6.5u
 .control
 set num_threads=1

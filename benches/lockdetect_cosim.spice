@@ -1,13 +1,13 @@
 * lock detector RTL in Icarus, behind kit buffers, for the transistor benches
-.subckt lockdetect_cosim clkout ref fb rst_n lock vdd vss
+.subckt lockdetect_cosim clkout ref fb rst_n lock ref_active vdd vss
 xbclk clk_buf clkout vdd vss sg13g2_buf_1
 xbref ref_buf ref vdd vss sg13g2_buf_1
 xbfb fb_buf fb vdd vss sg13g2_buf_1
 
 * bridges switch at half the supply; their default 1 ns delays are set to 1 ps
 abridge [clk_buf rst_n ref_buf fb_buf] [d_clk d_rst_n d_ref d_fb] to_logic
-adetect [d_clk d_rst_n d_ref d_fb] [d_lock] lockdetect
-aflag [d_lock] [lock] to_analog
+adetect [d_clk d_rst_n d_ref d_fb] [d_lock d_ref_active] lockdetect
+aflag [d_lock d_ref_active] [lock ref_active] to_analog
 xblock lock_buf lock vdd vss sg13g2_buf_1
 .ends lockdetect_cosim
 

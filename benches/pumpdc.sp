@@ -60,7 +60,11 @@ let iup_ua_0p80 = iupv[50]*1e6
 let idn_ua_0p30 = idnv[0]*1e6
 let idn_ua_0p55 = idnv[25]*1e6
 let idn_ua_0p80 = idnv[50]*1e6
-print leak_na match_pct
+
+* the loop keeps its phase margin for Icp from 25 to 50 uA over the vco's gain
+let icp_min_ua = min(vecmin(iupv), vecmin(idnv))*1e6
+let icp_max_ua = max(vecmax(iupv), vecmax(idnv))*1e6
+print leak_na match_pct icp_min_ua icp_max_ua
 print iup_ua_0p30 iup_ua_0p55 iup_ua_0p80 idn_ua_0p30 idn_ua_0p55 idn_ua_0p80
 .endc
 .end

@@ -19,9 +19,9 @@ rref refgen ref 200
 vrst rstgen 0 pwl(0 0 150n 0 150.1n {vdd})
 rrst rstgen rst_n 200
 
-xdut ref rst_n iref clkout fb vdd vddh 0 nostarve
+xdut ref rst_n ref_active iref clkout fb vdd vddh 0 nostarve
 xload clkout 0 cap_cmim w=11.5e-6 l=11.5e-6
-xdetect clkout ref fb rst_n lock vdd 0 lockdetect_cosim
+xdetect clkout ref fb rst_n lock ref_active vdd 0 lockdetect_cosim
 
 * time with more than 3.3 V across the hv capacitor's gate oxide
 bover over 0 v=(v(vddh)-v(xdut.vc1) > 3.3) ? 1 : 0

@@ -208,15 +208,20 @@ Each is in the design now, except the two that belong to the lock detector and t
      - high
      - The detector holds the pfd in reset while ref is absent and releases it on the first ref
        edge.
-     - Not built or run yet; it comes with the detector's bench and flow (signoff/pending,
-       reference-loss).
+     - rtl/lockdetect.sv's ref_active output, routed to the pfd through a kit buffer in
+       spice/pll.spice. The detector's Icarus testbench (make unit) checks it from reset, with
+       ref lost and back, and on rst_n. The recorded lock run at ff_1p32V_85C with ref stopped
+       from 4.0 to 6.0 us (doc/lock_variants.rst) reads the lowest vc1 at 0.416 V, no time
+       above 3.3 V across the hv gate, and the flag back 0.83 us after ref returns.
    * - L3
      - A vddh ramp at 0.2 V/us needs 12 ns of fb lead, outside the detector's window, so lock
        falls; with the pump held off C1 couples a ramp onto vc1 one for one.
      - medium
      - The port table limits the ramp to 0.05 V/us, and only before vdd or while the loop runs.
-     - The port table is changed. The model and transistor runs that show it are not run yet
-       (signoff/pending, vddh-ramp).
+     - The port table is changed. The recorded lock run at ff_1p32V_85C with vddh ramping
+       down at 0.05 V/us for 3 us after lock (doc/lock_variants.rst) keeps the flag high, but
+       with 37 mV of control ripple and 306 ps of period deviation while the ramp lasts. The
+       model runs of the ramp are not run yet (signoff/pending, vddh-ramp).
    * - L4
      - The vco bench stopped with "timestep too small" at ff, 1.08 V, 85 C, at the rst_n
        release, and drove cp from an ideal source.
@@ -284,3 +289,16 @@ every corner, against the 10 ps that L5 asks for.
      - -20.0
      - -17.3
      - -2.6
+
+Pump current rows
+-----------------
+
+The rows pump_current_low and pump_current_high hold the pump's up and down currents from 0.3
+to 0.8 V between 25 and 50 uA on the pumpdc bench at every corner. That is the range over which
+the linear loop, with R1, R2, C1, C2 and C3 at their nominal values, the divide by 8 and the
+T/2 sampling delay, keeps at least 47.5 deg of phase margin for a vco gain of 396 to 509 MHz/V:
+50.0 to 51.5 deg at 25 uA, 51.3 to 51.7 deg at 35 uA and 47.5 to 50.6 deg at 50 uA, from a
+closed-form evaluation of the open loop. At 70 uA and 509 MHz/V it falls to 40 deg. The pumpdc
+bench reads 37.3 to 38.1 uA at tt. The planted fault tests/faults/pump_mirror_ratio.patch widens
+the mirror that feeds the pump's shared reference, which raises both currents to 68 to 71 uA at
+tt, and the row pump_current_high catches it.

@@ -6,6 +6,9 @@
 // A miss is also counted when no ref edge comes for 12 clk cycles or when fb
 // rises twice with no ref edge in between, so lock drops when ref or fb stops.
 // Sixteen good cycles in a row assert lock and two misses in a row clear it.
+// ref_active holds the pfd in reset from reset and from a ref timeout until
+// the next ref edge, so a lost reference can't let the pump park the control
+// voltage at 0 V.
 
 // During acquisition the VCO can run this clock at up to 430 MHz (vctrl at vdd,
 // fast corner), so synthesis must be constrained to 2.3 ns and not to the 5 ns
@@ -15,7 +18,8 @@ module lockdetect (
   input  logic rst_n,
   input  logic ref_in,
   input  logic fb_in,
-  output logic lock
+  output logic lock,
+  output logic ref_active
 );
 
   localparam int RefTimeout = 12;
@@ -71,6 +75,19 @@ module lockdetect (
       ref_age <= ref_age + 1'b1;
 
   assign ref_timeout = !ref_edge && ref_age == AgeWidth'(RefTimeout - 1);
+
+  // Reference activity
+  // Above 12 clk cycles per reference period (clk above 300 MHz, early in
+  // acquisition at fast corners) the timeout also fires while ref runs. The
+  // pfd is then released again at each ref edge, so the pump still pulls the
+  // frequency down, only with shorter dn pulses.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      ref_active <= 1'b0;
+    else if (ref_edge)
+      ref_active <= 1'b1;
+    else if (ref_timeout)
+      ref_active <= 1'b0;
 
   // Two fb edges without a ref edge
   // Each fb edge is checked one cycle late, so a ref edge that follows it by

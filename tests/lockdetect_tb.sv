@@ -8,13 +8,14 @@ module lockdetect_tb;
   logic ref_in = 1'b0;
   logic fb_in = 1'b0;
   logic lock;
+  logic ref_active;
 
   int failures = 0;
   bit must_hold = 1'b0;
   realtime last_ref_rise;
   realtime last_fb_rise;
 
-  lockdetect dut (.clk, .rst_n, .ref_in, .fb_in, .lock);
+  lockdetect dut (.clk, .rst_n, .ref_in, .fb_in, .lock, .ref_active);
 
   // clk rises at 2.5 ns plus multiples of 5 ns, and ref rises 10 ns into each
   // 40 ns cycle, so an fb edge inside (7.5, 12.5] ns lands on the same clk
@@ -46,6 +47,21 @@ module lockdetect_tb;
         #(10.0 - fb_offset);
       end
     join
+  endtask
+
+  // ref_active must not fall while ref runs with clk at 200 MHz
+  bit ref_running = 1'b0;
+  always @(negedge ref_active)
+    if (ref_running) begin
+      failures++;
+      $display("FAIL ref_active fell at %0t while ref runs", $realtime);
+    end
+
+  task automatic expect_active(input logic value, input string what);
+    if (ref_active !== value) begin
+      failures++;
+      $display("FAIL %s: ref_active is %b at %0t, expected %b", what, ref_active, $realtime, value);
+    end
   endtask
 
   always @(negedge lock)
@@ -209,6 +225,41 @@ module lockdetect_tb;
       repeat (6) cycle(0.0, 1'b0, 1'b0);
       expect_drop(last_ref_rise, "ref and fb stopped", 125.0, 140.0);
     join
+
+    // pfd held while ref is absent, from reset and after a loss, released on
+    // the first ref edge
+    restart();
+    expect_active(1'b0, "after reset, before the first ref edge");
+    cycle(0.0, 1'b0, 1'b1);
+    expect_active(1'b0, "after reset, fb running without ref");
+    #10;
+    ref_in = 1'b1;
+    #20;
+    expect_active(1'b1, "20 ns after the first ref edge");
+    ref_in = 1'b0;
+    #10;
+    ref_running = 1'b1;
+    acquire(0.0, "with ref_active set");
+    cycles(10, 0.0);
+    ref_running = 1'b0;
+    expect_active(1'b1, "ref running in lock");
+    repeat (2) cycle(0.0, 1'b0, 1'b1);
+    expect_active(1'b0, "two cycles after ref stopped");
+    cycle(0.0, 1'b0, 1'b1);
+    fork
+      cycle(0.0);
+      begin
+        #30;
+        expect_active(1'b1, "20 ns after ref returned");
+      end
+    join
+    ref_running = 1'b1;
+    cycles(20, 0.0);
+    ref_running = 1'b0;
+    rst_n = 1'b0;
+    #0.1;
+    expect_active(1'b0, "asynchronous reset");
+    rst_n = 1'b1;
 
     // fb stopped low and high
     restart();
