@@ -5,7 +5,7 @@ Two variants of the lock bench cover cases that are too long for every CI run. B
 bench's circuit (benches/lockloop.inc) with the extracted core and the lock detector in the loop,
 and start from 0 V control. They were run once with ``signoff sim`` on a scratch configuration
 that lists them as benches, at ff_1p32V_85C (vddh 3.6 V), on the working tree that became commit
-b087d71 (the lock bench files and the detector's RTL as committed there). benches/lockmeasure.py reads both raw files.
+609c196 (the lock bench files and the detector's RTL as committed there). benches/lockmeasure.py reads both raw files.
 
 Reference lost and returning
 ----------------------------
