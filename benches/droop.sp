@@ -54,13 +54,14 @@ destroy all
 let vsup = $vtext
 let vhalf = vsup / 2
 
-* lock point: secant search for 200 MHz from two guesses
-let vrun = vector(5) * 0
-let frun = vector(5) * 0
+* lock point: secant search for 200 MHz from two guesses; leakage changes slowly
+* with vctrl, so the last secant step is taken without a run
+let vrun = vector(4) * 0
+let frun = vector(4) * 0
 let vrun[0] = 0.35
 let vrun[1] = 0.55
 let k = 0
-while k < 5
+while k < 3
   let vnow = vrun[k]
   alterparam vc=$&vnow
   reset
@@ -74,7 +75,7 @@ while k < 5
   let frun[k] = $ftext
   echo "search vctrl $&vnow V f $ftext Hz"
   if k >= 1
-    if k < 4
+    if k < 3
       let step = frun[k] - frun[k - 1]
       if abs(step) > 1e3
         let vrun[k + 1] = vrun[k] - (frun[k] - target) * (vrun[k] - vrun[k - 1]) / step
@@ -85,8 +86,8 @@ while k < 5
   end
   let k = k + 1
 end
-let vlock = vrun[4]
-let flock_mhz = frun[4] / 1e6
+let vlock = vrun[3]
+let flock_mhz = frun[2] / 1e6
 
 * droop at the lock point, then at the bottom of the control range
 alterparam rhold=1e10

@@ -86,12 +86,12 @@ let half = vsup / 2
 * lock point: secant search for 200 MHz from two guesses; the pump's currents
 * change slowly with vctrl, so the last secant step is taken without a run
 alterparam run=0
-let vrun = vector(5) * 0
-let frun = vector(5) * 0
+let vrun = vector(4) * 0
+let frun = vector(4) * 0
 let vrun[0] = 0.35
 let vrun[1] = 0.55
 let k = 0
-while k < 4
+while k < 3
   let vnow = vrun[k]
   alterparam vc=$&vnow
   reset
@@ -105,7 +105,7 @@ while k < 4
   let frun[k] = $ftext
   echo "search vctrl $&vnow V f $ftext Hz"
   if k >= 1
-    if k < 5
+    if k < 3
       let step = frun[k] - frun[k - 1]
       if abs(step) > 1e3
         let vrun[k + 1] = vrun[k] - (frun[k] - target) * (vrun[k] - vrun[k - 1]) / step
@@ -116,9 +116,9 @@ while k < 4
   end
   let k = k + 1
 end
-let vlock = vrun[4]
+let vlock = vrun[3]
 let vlock_v = vlock
-let flock_mhz = frun[3] / 1e6
+let flock_mhz = frun[2] / 1e6
 alterparam vc=$&vlock
 alterparam rhold=1e10
 alterparam run=1
