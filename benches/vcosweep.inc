@@ -26,8 +26,15 @@ while k < nc
   alterparam vc=$&vnow
   reset
 
-  * long enough for nine edges of a ring near 90 MHz, the slowest seen at 0 V
-  tran 100p 140n
+  * The first point is long enough for nine edges of a ring near 90 MHz, the
+  * slowest seen at 0 V. The ring only speeds up with vctrl, so each later point
+  * runs for eleven periods of the one before, after the settling time.
+  if k = 0
+    let tstop = 140e-9
+  else
+    let tstop = settle + 11 / flist[k - 1] + 5e-9
+  end
+  tran 100p $&tstop
   meas tran ta when v(clkout)=$&vhalf rise=1 td=$&settle
   meas tran tb when v(clkout)=$&vhalf rise=9 td=$&settle
   meas tran da when v(div2)=$&vhalf rise=1 td=$&settle
