@@ -12,8 +12,10 @@ CONFIG := signoff/nostarve.toml
 CORE_CONFIG := signoff/nostarve_core.toml
 TT := tt_1p20V_27C
 PYTHON ?= python3
+# Debian's python3 carries the plotting packages that .ci/run installs
+PLOT_PYTHON ?= /usr/bin/python3
 
-.PHONY: all netlist rtl gds picture typical corners unit test layout model lockdetect datasheet clean
+.PHONY: all netlist rtl gds picture typical corners unit test layout model lockdetect datasheet droop-compare vddh-sweep clean
 
 all: netlist rtl
 
@@ -75,10 +77,35 @@ layout: gds
 picture: gds
 	$(PYTHON) layout/picture.py $(GDS)/core.gds doc/core_layout.png
 
-# Parts of the specification not built yet
-model lockdetect datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+# Lock detector: its bench around the model, the reset test on the synthesised
+# netlist, then the stock ORFS flow
+lockdetect: rtl
+	logic/lockdetect_bench.sh
+	logic/reset_test.sh
+	logic/flow.sh
+
+# Datasheet from the last whole sign-off run (make test), with the thin-oxide
+# comparison of make droop-compare when it has run
+RUN_NAME ?= sign-off run of commit $(shell git rev-parse --short HEAD)
+datasheet:
+	$(PLOT_PYTHON) doc/make_datasheet.py $(BUILD)/signoff/nostarve --core-run $(BUILD)/signoff/nostarve_core \
+	  --run-name "$(RUN_NAME)" --compare $(BUILD)/compare
+
+# The droop bench with a thin-oxide C1, outside CI, beside the hv filter's droop runs of
+# the same sign-off run; each corner gets its own folder, since signoff sim empties its --out folder
+COMPARE_CORNERS := tt_1p20V_27C ff_1p32V_85C
+droop-compare: netlist gds
+	for corner in $(COMPARE_CORNERS); do \
+	  signoff sim $(CONFIG) droop_lvcap --corner $$corner -j 2 --out $(BUILD)/compare/droop_lvcap_$$corner || exit 1; \
+	done
+
+# Block simulations, the model in Icarus and Verilator, one transistor acquisition
+model: netlist rtl gds
+	signoff sim $(CONFIG) model --corner $(TT) -j 2
+
+# vddh tone sweep and ramps on the model at tt, into build/vddh_records.txt
+vddh-sweep:
+	$(PYTHON) model/vddh_records.py
 
 clean:
 	rm -rf $(BUILD)

@@ -66,5 +66,16 @@ let icp_min_ua = min(vecmin(iupv), vecmin(idnv))*1e6
 let icp_max_ua = max(vecmax(iupv), vecmax(idnv))*1e6
 print leak_na match_pct icp_min_ua icp_max_ua
 print iup_ua_0p30 iup_ua_0p55 iup_ua_0p80 idn_ua_0p30 idn_ua_0p55 idn_ua_0p80
+
+* whole sweep, for the datasheet's plot
+let k = 0
+while k < length(iupv)
+  let vnow = v(cpset)[k]
+  let unow = iupv[k]
+  let dnow = idnv[k]
+  let lnow = i(vmoff)[k]
+  echo "curve vctrl $&vnow V iup $&unow A idn $&dnow A off $&lnow A"
+  let k = k + 1
+end
 .endc
 .end

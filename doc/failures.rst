@@ -223,3 +223,42 @@ In the same CI run the core configuration's vco bench found no fifth rising edge
 120 ns after its settling time at one point of the sweep at ff, 1.32 V, 85 C, and the row
 core_vco_range had no value there. The divider's frequency now comes from its first and third
 rising edges; with it, vctrl_200_v read 0.471 V at that corner.
+
+The first model locked 17 % early
+---------------------------------
+
+The first run of the model bench at tt read 1.905 us for the model against 2.310 us for the
+transistors. The transistor pump gives no current for about 400 ns after power-up, while its
+bias lines charge their large capacitors, and the vco's offset leg takes about 100 ns to settle;
+the model had both at full value from time 0. The model bench now simulates the pump's power-up
+and feeds the model three start-up tables, which scale the pump currents and the offset share of
+the vco frequency. At tt the model then reads 2.305 us against 2.310 us.
+
+The model's vco sweep stopped at two corners
+--------------------------------------------
+
+In the first run of the model bench at all four corners, the sweep failed at ss, 1.08 V, -40 C
+("not monotonic near 0.048 V") and at ff, 1.32 V, 85 C ("1 clkout edges at vctrl 0.05 V").
+Below the input stage's threshold only the offset leg runs the ring, so the curve is flat there
+and readings from two edges scatter around it, and at ff the ring runs at 89 MHz at 0 V, too
+slow for two edges in the 20 ns reading window. Each step now lasts 40 ns with a 30 ns reading
+window, and the check allows the curve to fall by 0.5 % where it is flat.
+
+The lock detector takes more than its allowance
+-----------------------------------------------
+
+The lock bench adds 150 uW to power_uw for the lock detector, which d_cosim simulates without
+drawing current. The detector's ORFS flow reports 448.5 uW at 200 MHz with in-lock activity on
+the typical library. About 139 uW of it is OpenSTA adding the flip-flops' default CLK power
+group on top of their conditional groups, but the rest is still about twice the allowance: 22
+flip-flops and their clock tree at 200 MHz cost 6 to 10 uW each. This is not mended yet; it
+needs fewer registers at clkout or a slower clock for the counters, and stands in
+signoff/pending with its figure.
+
+In-lock figures during a vddh ramp
+----------------------------------
+
+The recorded lock run at ff with vddh ramping at the allowed 0.05 V/us keeps the lock flag, but
+reads 37 mV of control ripple and 306 ps of period deviation while the ramp lasts. The 3 uA that
+the ramp drives through C1 needs an up pulse of about 3 ns every reference cycle. The ramp limit
+keeps lock, not the in-lock figures, and the README and the datasheet now say so.
