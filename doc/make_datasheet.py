@@ -172,11 +172,11 @@ def netlist_label(extracted, schematic):
 
 def bench_label(folder, bench):
     """What a bench's figures were simulated on."""
-    if os.path.isfile(os.path.join(folder, "cells.spice")):
-        return netlist_label(*bench_cells(folder))
-    # Command benches write their own decks, so their run folders hold no cells.spice
+    # Command benches write their own decks, so their cells.spice says little
     if bench in COMMAND_BENCHES:
         return COMMAND_BENCHES[bench]
+    if os.path.isfile(os.path.join(folder, "cells.spice")):
+        return netlist_label(*bench_cells(folder))
     raise DataError(f"missing {os.path.join(folder, 'cells.spice')}")
 
 
@@ -431,7 +431,8 @@ def build(args):
     notes = schematic_notes(report)
     electrical, benches, missing = electrical_table(run, corners, rows, values, status, report)
     for folder, _, files in os.walk(os.path.join(run, "spec")):
-        if "cells.spice" in files:
+        bench = os.path.relpath(folder, os.path.join(run, "spec")).split(os.sep)[0]
+        if "cells.spice" in files and bench not in COMMAND_BENCHES:
             extracted, _ = bench_cells(folder)
             if notes & set(extracted):
                 raise DataError(f"{folder}: {sorted(notes & set(extracted))} extracted here, "
@@ -614,7 +615,7 @@ def build(args):
     records = args.records
     if records and os.path.isfile(records):
         add(f"The vddh tone sweep and ramps are too long for transistors in CI and run on the model "
-            f"with the tt parameters ({os.path.relpath(records, ROOT)}, make vddh-sweep; model). A tone "
+            f"with the tt parameters ({args.records_name or os.path.relpath(records, ROOT)}, make vddh-sweep; model). A tone "
             f"of 0.5 mV peak-to-peak is applied on vddh, to which C1 is referred, and the period "
             f"deviation and ripple are the worst over 10-cycle windows. The model has none of the "
             f"transistors' own disturbances, so it reads lower than the lock bench does at 3 MHz.")
@@ -696,6 +697,7 @@ def main():
                         help="signoff sim folder with droop_lvcap (and droop) runs")
     parser.add_argument("--records", default=os.path.join(ROOT, "build/vddh_records.txt"),
                         help="the model's vddh records from make vddh-sweep")
+    parser.add_argument("--records-name", help="how the datasheet names the records' run")
     parser.add_argument("--compare-name", help="how the datasheet names the comparison run")
     parser.add_argument("--compare-required", action="store_true", help="fail without the comparison run")
     parser.add_argument("--limits", default=os.path.join(ROOT, "signoff/nostarve.limits.toml"))

@@ -10,8 +10,8 @@
 // the next ref edge, so a lost reference can't let the pump park the control
 // voltage at 0 V.
 
-// During acquisition the VCO can run this clock at up to 430 MHz (vctrl at vdd,
-// fast corner), so synthesis must be constrained to 2.3 ns and not to the 5 ns
+// During acquisition the VCO can run this clock at up to 525 MHz (vctrl at vdd,
+// fast corner), so synthesis must be constrained to 1.9 ns and not to the 5 ns
 // of lock.
 module lockdetect (
   input  logic clk,
