@@ -213,8 +213,8 @@ C {lab_pin.sym} 920 1600 0 0 {name=l109 lab=up}
 C {lab_pin.sym} 960 1570 0 1 {name=l110 lab=vdd}
 C {lab_pin.sym} 960 1630 0 1 {name=l111 lab=gcp}
 C {lab_pin.sym} 960 1600 0 1 {name=l112 lab=vdd}
-T {Turns MKU off. 8u balances the
-up and down tails between ss and ff} 880 1645 0 0 0.15 0.15 {}
+T {Turns MKU off. 8u as MGDP, so that
+the up and down cascodes turn off together} 880 1645 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 1800 0 0 {name=MGUN l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1800 0 0 {name=l113 lab=up}
 C {lab_pin.sym} 960 1770 0 1 {name=l114 lab=gcp}

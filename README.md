@@ -123,9 +123,10 @@ allowed 0.5 mV as a 3 MHz tone at every corner. No other tone frequency has been
 
 ## Design
 
-The loop has Icp of 34 to 36 uA (mirrored from iref), R1 = 5 kohm (rppd), C1 = 60 pF of hv gate,
-C2 = 2.4 pF of cap_cmim and, on the extracted core, a VCO gain of 396 to 509 MHz/V at the lock
-point (the run named under Results). Kv Icp R1 stays inside the range over which the filter was checked for phase margin.
+The loop has Icp of 35.9 to 39.5 uA at DC over 0.3 to 0.8 V (mirrored from iref), R1 = 5 kohm
+(rppd), C1 = 60 pF of hv gate, C2 = 2.4 pF of cap_cmim and, on the extracted core, a VCO gain of
+396 to 509 MHz/V at the lock point, all from the run named under Results. With these the model
+bench's linear loop keeps 51.1 to 52.0 deg of phase margin at a crossover of 1.52 to 1.76 MHz.
 R2 (2 kohm) and C3 (0.5 pF) form a pole near 150 MHz at the pump output, so the pump's switching
 transients reach the control node averaged over a nanosecond.
 
@@ -137,7 +138,7 @@ recharging it. All reference diodes are cascoded and up and down share one refer
 two currents match within 4% over 0.3 to 0.8 V. Small capacitors from the cascode sources to the
 gate drive supply the cascodes' channel charge, and the up and down turn-off paths are matched
 in delay and gate charge, so the charge each side delivers after the pfd's off edge matches
-within 0.3 fC. The pfd's reset window is 440 to 890 ps over corners, long enough for the pump to
+within 0.3 fC. The pfd's reset window is 440 to 890 ps over the corners of the run named under Results (570 to 830 ps at the crossings), long enough for the pump to
 reach full current inside it.
 
 The VCO's input is an rppd-degenerated NMOS, and a separate offset leg sinks 6.5 uA (0.65 of
