@@ -11,7 +11,7 @@ vhv vddh 0 dc {vddh} sin({vddh} {vddh_ripple_mv*0.5e-3} {ripple_hz} 200n)
 * 25 MHz reference with 100 ps edges
 vref refgen 0 pulse(0 {vdd} 50n 100p 100p 19.9n 40n)
 
-.tran 100p 6.5u
+.tran 100p 5.5u
 .control
 set num_threads=1
 
@@ -21,14 +21,16 @@ save time v(ref) v(fb) v(clkout) v(lock) v(xdut.vctrl) v(xdut.vc1) v(vsup) v(vdd
 run
 
 * figures from ngspice; ripple, period deviation and phase error come from the post
-* script, over every 10-cycle window from 1 us after the lock flag
-meas tran vc1_min min v(xdut.vc1) from=5.0u to=6.5u
-meas tran vctrl_lock avg v(xdut.vctrl) from=6.0u to=6.4u
+* script, over every 10-cycle window from 1 us after the lock flag. The run ends
+* 1.5 us after the lock time's limit, so a loop that locks at 4 us still gets a
+* microsecond to settle and more than one window.
+meas tran vc1_min min v(xdut.vc1) from=4.0u to=5.5u
+meas tran vctrl_lock avg v(xdut.vctrl) from=5.0u to=5.4u
 let pvdd = -i(vsup)*v(vsup)
 let pvddh = -i(vhv)*v(vddh)
-meas tran pvdd_avg avg pvdd from=6.0u to=6.4u
-meas tran pvddh_avg avg pvddh from=6.0u to=6.4u
-meas tran vddh_v avg v(vddh) from=6.0u to=6.4u
+meas tran pvdd_avg avg pvdd from=5.0u to=5.4u
+meas tran pvddh_avg avg pvddh from=5.0u to=5.4u
+meas tran vddh_v avg v(vddh) from=5.0u to=5.4u
 let power_analog_uw = (pvdd_avg + pvddh_avg)*1e6
 
 * d_cosim draws no current, so the detector's budget stands in until the flow reports its power

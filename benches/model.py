@@ -388,14 +388,22 @@ def acquisition(corner):
     cosim_path = os.path.join(corner.dir, "lockdetect_cosim.spice")
     with open(cosim_path, "w") as handle:
         handle.write(cosim)
+    with open(os.path.join(ROOT, "benches", "lockcore.inc")) as handle:
+        core = handle.read()
+    core, found_pll = re.subn(r"(?m)^\.include \.\./spice/pll\.spice$",
+                              f".include {ROOT}/spice/pll.spice", core)
+    core, found_cosim = re.subn(r"(?m)^\.include lockdetect_cosim\.spice$",
+                                f".include {cosim_path}", core)
+    if found_pll != 1 or found_cosim != 1:
+        raise BenchError("benches/lockcore.inc no longer has the two includes this bench rewrites")
+    core_path = os.path.join(corner.dir, "lockcore.inc")
+    with open(core_path, "w") as handle:
+        handle.write(core)
     with open(os.path.join(ROOT, "benches", "lockloop.inc")) as handle:
         loop = handle.read()
-    loop, found_pll = re.subn(r"(?m)^\.include \.\./spice/pll\.spice$",
-                              f".include {ROOT}/spice/pll.spice", loop)
-    loop, found_cosim = re.subn(r"(?m)^\.include lockdetect_cosim\.spice$",
-                                f".include {cosim_path}", loop)
-    if found_pll != 1 or found_cosim != 1:
-        raise BenchError("benches/lockloop.inc no longer has the two includes this bench rewrites")
+    loop, found_core = re.subn(r"(?m)^\.include lockcore\.inc$", f".include {core_path}", loop)
+    if found_core != 1:
+        raise BenchError("benches/lockloop.inc no longer has the include of lockcore.inc this bench rewrites")
     loop_path = os.path.join(corner.dir, "lockloop.inc")
     with open(loop_path, "w") as handle:
         handle.write(loop)

@@ -92,17 +92,20 @@ let vhalf = vsup / 2
 * secant search for the 200 MHz lock point, then the slope over +-10 mV; the 1 F
 * capacitors stall the transient, so they shrink while it runs
 alterparam cbig=1e-12
-let vrun = vector(8) * 0
-let frun = vector(8) * 0
+let vrun = vector(5) * 0
+let frun = vector(5) * 0
 let vrun[0] = 0.45
 let vrun[1] = 0.55
 
-* five secant steps, then the slope over +-10 mV around the last one
+* two secant steps, the second taken without a run, then the slope around it. The
+* second step lands within 0.5% of 200 MHz at every corner (200.6 MHz at
+* ff_1p08V_85C in the CI run of commit 286a8df, where the first step is the largest),
+* which moves the estimate by far less than its own accuracy.
 let k = 0
-while k < 8
-  if k = 6
-    let vrun[6] = vrun[5] - 0.01
-    let vrun[7] = vrun[5] + 0.01
+while k < 5
+  if k = 3
+    let vrun[3] = vlock - 0.01
+    let vrun[4] = vlock + 0.01
   end
   let vnow = vrun[k]
   alterparam vc=$&vnow
@@ -117,19 +120,24 @@ while k < 8
   let frun[k] = $ftext
   echo "search vctrl $&vnow V f $ftext Hz"
   if k >= 1
-    if k < 5
+    if k < 3
       let step = frun[k] - frun[k - 1]
       if abs(step) > 1e3
-        let vrun[k + 1] = vrun[k] - (frun[k] - target) * (vrun[k] - vrun[k - 1]) / step
+        let vnext = vrun[k] - (frun[k] - target) * (vrun[k] - vrun[k - 1]) / step
       else
-        let vrun[k + 1] = vrun[k]
+        let vnext = vrun[k]
+      end
+      if k = 1
+        let vrun[2] = vnext
+      else
+        let vlock = vnext
       end
     end
   end
   let k = k + 1
 end
-let vlock = vrun[5]
-let kv = (frun[7] - frun[6]) / 0.02
+let kv = (frun[4] - frun[3]) / 0.02
+let flock_mhz = (frun[3] + frun[4]) / 2e6
 
 * operating point and noise at the lock point
 alterparam vc=$&vlock
@@ -182,6 +190,6 @@ let vctrl_lock_v = vlock
 let kv_mhz_per_v = kv / 1e6
 let stage_current_ua = istage * 1e6
 let bias_noise_nv = sqrt(sv_bias) * 1e9
-print pn_1mhz_dbc pn_stage_white_dbc pn_stage_slow_dbc pn_bias_dbc vctrl_lock_v kv_mhz_per_v stage_current_ua bias_noise_nv rppd_noise_ratio
+print pn_1mhz_dbc pn_stage_white_dbc pn_stage_slow_dbc pn_bias_dbc vctrl_lock_v flock_mhz kv_mhz_per_v stage_current_ua bias_noise_nv rppd_noise_ratio
 .endc
 .end

@@ -302,3 +302,17 @@ closed-form evaluation of the open loop. At 70 uA and 509 MHz/V it falls to 40 d
 bench reads 37.3 to 38.1 uA at tt. The planted fault tests/faults/pump_mirror_ratio.patch widens
 the mirror that feeds the pump's shared reference, which raises both currents to 68 to 71 uA at
 tt, and the row pump_current_high catches it.
+
+Filter leakage row
+------------------
+
+The row filter_leak holds the loop filter's own leakage under 0.5 mV/us, the droop row's bound,
+over the whole control range from 0.3 to 0.8 V at every corner. The filterleak bench ties the
+filter's three nodes to one source, reads the DC current into them and the capacitance at
+10 kHz (63 to 65 pF), and prints their ratio. For the hv array the kit's models give no gate
+current, so the bench reads about 2e-16 A, at the solver's resolution (signoff sim at the four
+corners on the working tree of this change). The droop bench still measures the whole held
+circuit at the loop's own lock point. The planted fault tests/faults/thin_oxide_capacitor.patch
+draws C1 from sg13_lv_pmos, which puts the 3.0 to 3.6 V rail across a thin gate oxide. On a copy
+with the patch applied, signoff sim of the same bench read 25 uA at tt and 108 uA at ff, 1.32 V,
+85 C, which is 163 and 708 mV/us.

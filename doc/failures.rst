@@ -262,3 +262,22 @@ The recorded lock run at ff with vddh ramping at the allowed 0.05 V/us keeps the
 reads 37 mV of control ripple and 306 ps of period deviation while the ramp lasts. The 3 uA that
 the ramp drives through C1 needs an up pulse of about 3 ns every reference cycle. The ramp limit
 keeps lock, not the in-lock figures, and the README and the datasheet now say so.
+
+CI over its 30 minutes
+----------------------
+
+The clean-clone CI runs of commits f85d49f and 286a8df took 33.8 and 38.7 minutes on 8 cores.
+The spec phase kept all 8 cores busy for about 1,860 s, so its length is its CPU time. Four
+parts cost more than their figures need. The 30 mismatch samples of pumppfd each ran the two
+tail runs of pump_tail_match, a row that holds only at the corners (about 37 of each sample's
+100 s). The lock bench ran to 6.5 us, 2.5 us past the lock time's limit. The pnoise search took
+eight transient runs where three reach the lock point. The thin-oxide fault reran the droop
+bench at four corners, 373 s of wall time for a transient at the lock point.
+
+The tail runs moved to their own bench, pumptail, which shares the circuit and the lock point
+search with pumppfd (benches/pumploop.inc) and runs at the corners only. The lock bench now
+ends at 5.5 us, so a loop that locks at the limit still gets a microsecond to settle and more
+than one window of 10 reference cycles. pnoise takes its last secant step without a run. The
+thin-oxide fault is now caught by a DC bench of the loop filter alone (filterleak, row
+filter_leak), which reads the filter's own leakage over the whole control range as drift in
+mV/us, the droop row's unit, in seconds.
