@@ -281,3 +281,32 @@ than one window of 10 reference cycles. pnoise takes its last secant step withou
 thin-oxide fault is now caught by a DC bench of the loop filter alone (filterleak, row
 filter_leak), which reads the filter's own leakage over the whole control range as drift in
 mV/us, the droop row's unit, in seconds.
+
+The lock flag could be set at 1% off frequency
+----------------------------------------------
+
+The detector counted a reference cycle as good when fb came within one clkout cycle of ref on
+either side, a window up to 15 ns wide. With the reference 1% off frequency and the loop open,
+the phase drifts 0.4 ns per cycle, so a phase that enters the window stays in it for up to 37
+cycles, more than the 16 that set the flag. lockdetect_bench passed its two 1% cases only
+because their 3 us spans began at a phase that left the window within 13 cycles: run over
+12 us from eight start phases, the same detector set the flag in every case. The cases now run
+for 4.4 us, longer than the 4 us beat, and with the old detector the bench reads failures = 2.
+Narrowing the window alone dropped the flag during a vddh ramp at the allowed 0.05 V/us on the
+model (make vddh-sweep), since the ramp needs about 3 ns of fb lead. The detector now samples
+ref and fb on the falling clkout edge, sets the flag after 16 cycles with both edges in the same
+clkout period, and keeps the wide window for lock loss. On the model the flag stays low for the
+whole 12 us at all eight start phases, and holds through the 0.05 V/us ramps with the tt and the
+ff parameters. The bench's lock from 0 V moves from 2266 to 2386 ns.
+
+The lock detector's power, second attempt
+-----------------------------------------
+
+A design that clocked everything but five registers from a 25 MHz tick, made once per reference
+cycle inside the detector, was tried on a copy of the tree. Its best routed variant reported
+162.2 uW but failed setup by 1.08 ns at the 1.9 ns clock, since the paths into the tick have
+half a cycle. The variant that kept every case of the unit testbench crashed OpenROAD's clock
+tree synthesis (signal 11) because the tick register feeds its own input, and the two 1% cases
+of lockdetect_bench failed on it. Each register on clkout reads 13 to 17 uW in the vectorless
+report with its share of the clock tree, so even five of them and the tick domain land near
+150 uW. The attempt was not taken into the design. The detector of the fix above reads 434.7 uW.

@@ -178,8 +178,9 @@ module lockdetect_bench;
 
     // Loop held open at its lock point, reference 1% fast and 1% slow
     force dut.ref_active = 1'b0;
-    off_frequency(1.01, "reference 1% fast, loop open", 3000.0);
-    off_frequency(1.0 / 1.01, "reference 1% slow, loop open", 3000.0);
+    // Each span is longer than the 4 us beat, so every phase passes the window
+    off_frequency(1.01, "reference 1% fast, loop open", 4400.0);
+    off_frequency(1.0 / 1.01, "reference 1% slow, loop open", 4400.0);
     release dut.ref_active;
 
     foreach (missed[k])

@@ -1,14 +1,23 @@
 `timescale 1ns/1ps
 
-// Lock detector of the PLL, clocked by the output clock. After synchronising
-// ref and fb, each reference cycle is judged one clk cycle after its ref edge
-// and is good when an fb edge came within one clk cycle of it, on either side.
-// A miss is also counted when no ref edge comes for 12 clk cycles or when fb
+// Lock detector of the PLL, clocked by the output clock. ref and fb are both
+// sampled first on the falling clk edge and then synchronised. Sixteen cycles
+// in a row whose ref and fb edges fall between the same two falling edges, a
+// window of one clk period, assert lock. In lock a cycle is a miss only when
+// fb lands more than one clk cycle from ref, and two misses in a row clear
+// lock. A miss is also counted when no ref edge comes for 12 clk cycles or when fb
 // rises twice with no ref edge in between, so lock drops when ref or fb stops.
-// Sixteen good cycles in a row assert lock and two misses in a row clear it.
 // ref_active holds the pfd in reset from reset and from a ref timeout until
 // the next ref edge, so a lost reference can't let the pump park the control
 // voltage at 0 V.
+
+// In lock fb rises a divider delay after a rising clk edge and ref with it, so
+// the falling edge samples both half a period away from their edges. The narrow
+// window of acquisition keeps a reference 1% off frequency from setting the
+// flag: its phase drifts 0.4 ns per cycle, so the edges share a window for at
+// most 13 cycles, where the wide window would hold them for up to 37. The wide
+// window of lock keeps the flag through a vddh ramp at the allowed 0.05 V/us,
+// which needs about 3 ns of fb lead.
 
 // During acquisition the VCO can run this clock at up to 525 MHz (vctrl at vdd,
 // fast corner), so synthesis must be constrained to 1.9 ns and not to the 5 ns
@@ -27,7 +36,8 @@ module lockdetect (
   localparam int AgeWidth = $clog2(RefTimeout);
   localparam int RunWidth = $clog2(LockCount);
 
-  logic [2:0] ref_pipe, fb_pipe;
+  logic ref_fall, fb_fall;
+  logic [1:0] ref_pipe, fb_pipe;
   logic ref_edge, fb_edge;
   logic ref_edge_last;
   logic [1:0] fb_edge_last;
@@ -36,7 +46,17 @@ module lockdetect (
   logic double_pending;
   logic [RunWidth-1:0] good_run;
   logic missed;
-  logic ref_timeout, fb_double, judged, window, good, miss;
+  logic ref_timeout, fb_double, judged, window, near, good, miss;
+
+  // Samples on the falling edge
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      ref_fall <= 1'b0;
+      fb_fall <= 1'b0;
+    end else begin
+      ref_fall <= ref_in;
+      fb_fall <= fb_in;
+    end
 
   // Synchronisers and edge detectors
   always_ff @(posedge clk or negedge rst_n)
@@ -44,12 +64,12 @@ module lockdetect (
       ref_pipe <= '0;
       fb_pipe <= '0;
     end else begin
-      ref_pipe <= {ref_pipe[1:0], ref_in};
-      fb_pipe <= {fb_pipe[1:0], fb_in};
+      ref_pipe <= {ref_pipe[0], ref_fall};
+      fb_pipe <= {fb_pipe[0], fb_fall};
     end
 
-  assign ref_edge = ref_pipe[1] & ~ref_pipe[2];
-  assign fb_edge = fb_pipe[1] & ~fb_pipe[2];
+  assign ref_edge = ref_pipe[0] & ~ref_pipe[1];
+  assign fb_edge = fb_pipe[0] & ~fb_pipe[1];
 
   // Edge history
   always_ff @(posedge clk or negedge rst_n)
@@ -61,8 +81,9 @@ module lockdetect (
       fb_edge_last <= {fb_edge_last[0], fb_edge};
     end
 
-  // Signed distance of -1, 0 or +1 clk cycles
+  // Distance of 0 clk cycles (near), or of -1, 0 or +1 (window)
   assign judged = ref_edge_last;
+  assign near = fb_edge_last[0];
   assign window = fb_edge_last[1] | fb_edge_last[0] | fb_edge;
 
   // Reference timeout
@@ -130,7 +151,9 @@ module lockdetect (
         lock <= 1'b0;
     end else if (good) begin
       missed <= 1'b0;
-      if (good_run == RunWidth'(LockCount - 1))
+      if (!near)
+        good_run <= '0;
+      else if (good_run == RunWidth'(LockCount - 1))
         lock <= 1'b1;
       else
         good_run <= good_run + 1'b1;

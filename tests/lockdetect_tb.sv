@@ -3,7 +3,7 @@
 // Self-checking testbench of the lock detector
 module lockdetect_tb;
 
-  logic clk = 1'b0;
+  logic clk = 1'b1;
   logic rst_n;
   logic ref_in = 1'b0;
   logic fb_in = 1'b0;
@@ -17,9 +17,9 @@ module lockdetect_tb;
 
   lockdetect dut (.clk, .rst_n, .ref_in, .fb_in, .lock, .ref_active);
 
-  // clk rises at 2.5 ns plus multiples of 5 ns, and ref rises 10 ns into each
-  // 40 ns cycle, so an fb edge inside (7.5, 12.5] ns lands on the same clk
-  // edge as ref, one at 7 ns is one cycle ahead, one at 13 ns one behind.
+  // clk falls at 2.5 ns plus multiples of 5 ns, and ref rises 10 ns into each
+  // 40 ns cycle, so an fb edge inside (7.5, 12.5] ns is sampled by the same
+  // falling edge as ref, one at 7 ns is one window ahead, one at 13 ns behind.
   real clk_half = 2.5;
   always #(clk_half) clk = ~clk;
 
@@ -135,6 +135,7 @@ module lockdetect_tb;
   endtask
 
   int seed = 7;
+  real half_periods[2] = '{2.5 * 1.01, 2.5 / 1.01};
 
   initial begin
     $timeformat(-9, 1, " ns", 0);
@@ -143,28 +144,33 @@ module lockdetect_tb;
     restart();
     expect_lock(1'b0, "idle after reset");
 
-    // Locking at each distance
+    // Locking inside the window
     acquire(0.3, "fb in phase");
     restart();
-    acquire(-3.0, "fb one cycle ahead");
+    acquire(-2.0, "fb 2 ns ahead");
     restart();
-    acquire(3.0, "fb one cycle behind");
+    acquire(2.0, "fb 2 ns behind");
     restart();
-    acquire_alternating(0.0, -3.0, "fb alternating in phase and ahead");
+    acquire_alternating(-2.0, 2.0, "fb alternating 2 ns ahead and behind");
     restart();
-    acquire_alternating(0.0, 3.0, "fb alternating in phase and behind");
-    restart();
-    acquire_alternating(-3.0, 3.0, "fb alternating ahead and behind");
-    restart();
-    repeat (16) cycle(3.0 * ($unsigned($random(seed)) % 3) - 3.0);
-    expect_lock(1'b1, "fb at random distances of one cycle or less");
+    repeat (16) cycle(0.1 * ($unsigned($random(seed)) % 49) - 2.4);
+    expect_lock(1'b1, "fb at random offsets inside the window");
     must_hold = 1'b1;
     cycles(100, 0.0);
-    repeat (100) cycle(3.0 * ($unsigned($random(seed)) % 3) - 3.0);
+    repeat (100) cycle(0.1 * ($unsigned($random(seed)) % 49) - 2.4);
     must_hold = 1'b0;
-    expect_lock(1'b1, "random distances held");
+    expect_lock(1'b1, "random offsets held");
+
+    // In lock, one cycle either side still holds
+    must_hold = 1'b1;
+    cycles(20, 3.0);
+    cycles(20, -3.0);
+    repeat (50) cycle(3.0 * ($unsigned($random(seed)) % 3) - 3.0);
+    must_hold = 1'b0;
+    expect_lock(1'b1, "lock held with fb one cycle ahead, behind and at random");
 
     // Distance of two cycles is a miss
+    cycles(2, 0.0);
     must_hold = 1'b1;
     cycle(8.0);
     cycle(0.0);
@@ -175,6 +181,20 @@ module lockdetect_tb;
     cycle(8.0);
     cycle(-8.0);
     expect_lock(1'b0, "two misses at +2 and -2");
+
+    // No lock from one cycle off
+    restart();
+    cycles(40, -3.0);
+    expect_lock(1'b0, "acquisition with fb one cycle ahead");
+    restart();
+    cycles(40, 3.0);
+    expect_lock(1'b0, "acquisition with fb one cycle behind");
+    restart();
+    repeat (20) begin
+      cycle(0.0);
+      cycle(3.0);
+    end
+    expect_lock(1'b0, "acquisition with fb alternating in phase and one cycle behind");
 
     // Acquisition restarts after a miss
     restart();
@@ -319,6 +339,31 @@ module lockdetect_tb;
     join_any
     disable fork;
     expect_lock(1'b0, "clk period 6% long, fb at clk/8");
+    clk_half = 2.5;
+
+    // 1% off over more than one beat of 4 us, so every phase passes the window
+    foreach (half_periods[k]) begin
+      restart();
+      fork
+        begin
+          clk_half = half_periods[k];
+          repeat (120) begin
+            cycle(0.0, 1'b1, 1'b0);
+            if (lock === 1'b1) begin
+              failures++;
+              $display("FAIL clk half period %0.4f ns, fb at clk/8: lock asserted at %0t",
+                       half_periods[k], $realtime);
+              break;
+            end
+          end
+        end
+        forever begin
+          repeat (4) @(posedge clk);
+          fb_in = ~fb_in;
+        end
+      join_any
+      disable fork;
+    end
     clk_half = 2.5;
     fb_in = 1'b0;
 

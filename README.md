@@ -110,6 +110,13 @@ so after reset the pfd waits for the first ref edge. A lost reference therefore 
 control voltage near its lock point, and the loop relocks by itself when ref returns (0.83 us at
 ff, doc/lock_variants.rst); the system need not assert rst_n on lock loss.
 
+The lock flag is set after 16 reference cycles in a row whose ref and fb edges fall within the
+same clkout period, with both inputs sampled on the falling clkout edge. Once set, it is cleared
+only by two cycles in a row in which fb lands more than one clkout cycle from ref, or by a lost
+ref or fb. The narrow window keeps a reference 1% off frequency from ever setting the flag, and
+the wide one keeps the flag through a vddh ramp at the allowed 0.05 V/us, which needs about 3 ns
+of fb lead.
+
 With the pump held off, C1 couples a vddh ramp onto vc1 almost one for one, which is why vddh
 may only move before vdd or while the loop runs. While the loop runs, a ramp at the allowed
 0.05 V/us keeps the lock flag high, but the correction pulse that it needs every reference cycle
