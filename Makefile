@@ -106,6 +106,8 @@ model: netlist rtl gds
 # vddh tone sweep and ramps on the model at tt, into build/vddh_records.txt
 vddh-sweep:
 	$(PYTHON) model/vddh_records.py
+	$(PYTHON) model/vddh_records.py --params tests/cases/model_ff.params --out $(BUILD)/model_ff \
+	  --report $(BUILD)/vddh_records_ff.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -621,6 +621,14 @@ def build(args):
             f"transistors' own disturbances, so it reads lower than the lock bench does at 3 MHz.")
         add("")
         out.extend(records_lines(records))
+        records_ff = args.records_ff
+        if records_ff and os.path.isfile(records_ff):
+            add("")
+            add(f"With the parameters of ff, 1.32 V, 85 C (tests/cases/model_ff.params, "
+                f"{args.records_ff_name or os.path.relpath(records_ff, ROOT)}, make vddh-sweep; model), "
+                f"where vddh is 3.6 V:")
+            add("")
+            out.extend(records_lines(records_ff))
     else:
         add("The model's vddh tone sweep and ramps (make vddh-sweep) are not part of this run.")
     add("")
@@ -698,6 +706,9 @@ def main():
     parser.add_argument("--records", default=os.path.join(ROOT, "build/vddh_records.txt"),
                         help="the model's vddh records from make vddh-sweep")
     parser.add_argument("--records-name", help="how the datasheet names the records' run")
+    parser.add_argument("--records-ff", default=os.path.join(ROOT, "build/vddh_records_ff.txt"),
+                        help="the model's vddh records with the ff parameters, from make vddh-sweep")
+    parser.add_argument("--records-ff-name", help="how the datasheet names the ff records' run")
     parser.add_argument("--compare-name", help="how the datasheet names the comparison run")
     parser.add_argument("--compare-required", action="store_true", help="fail without the comparison run")
     parser.add_argument("--limits", default=os.path.join(ROOT, "signoff/nostarve.limits.toml"))

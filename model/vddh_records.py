@@ -22,7 +22,6 @@ PERIODS_PER_REF = 8
 REF_PERIOD_US = 0.04
 RAMPS = [(0.05, 0), (0.2, 0), (0.05, 1)]
 RAMP_START_US = 4.0
-VDDH_TOP = 3.3
 
 
 class RecordError(Exception):
@@ -41,6 +40,19 @@ def build(folder):
     if result.returncode != 0:
         raise RecordError(f"verilator failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return os.path.join(folder, "vddh_tb")
+
+
+def corner_vddh(params):
+    """The capacitor rail of the parameter file's corner, the top of the ramps."""
+    with open(params) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) == 2 and words[0] == "vddh":
+                try:
+                    return float(words[1])
+                except ValueError:
+                    break
+    raise RecordError(f"{params} has no vddh line")
 
 
 def simulate(binary, params, out, args):
@@ -105,6 +117,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", default=os.path.join(ROOT, "tests", "cases", "model_tt.params"))
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "model"))
+    parser.add_argument("--report", default=os.path.join(ROOT, "build", "vddh_records.txt"))
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
     start = child_cpu()
@@ -113,6 +126,7 @@ def main():
              f"{CYCLES} reference cycles from 1 us after the tone starts",
              "tone_mhz period_dev_ps ripple_mv lock_held windows"]
     try:
+        vddh_top = corner_vddh(args.params)
         binary = build(os.path.join(args.out, "verilator"))
         # the first row has no tone, for the loop's own ripple and period deviation
         for tone, level in [(1.0, 0.0)] + [(tone, TONE_MV) for tone in TONES_MHZ]:
@@ -126,16 +140,16 @@ def main():
             lines.append(f"{name} {deviation:.3f} {ripple:.4f} {'yes' if held else 'no'} {windows}")
             print(lines[-1], flush=True)
 
-        lines += ["", f"# vddh from 0 V at {RAMP_START_US} us up to {VDDH_TOP} V, 10 us there, "
+        lines += ["", f"# vddh from 0 V at {RAMP_START_US} us up to {vddh_top:g} V, 10 us there, "
                   "and back to 0 V at the same rate",
                   "ramp_v_per_us rst_n_low lock_before lock_min lock_end max_lead_ns min_lead_ns "
                   "vctrl_min_v vctrl_max_v"]
         for rate, reset_low in RAMPS:
-            stop = RAMP_START_US + 2 * VDDH_TOP / rate + 10.0 + 5.0
+            stop = RAMP_START_US + 2 * vddh_top / rate + 10.0 + 5.0
             ref, fb, clk = simulate(binary, args.params,
                                     os.path.join(args.out, f"ramp_{rate}_{reset_low}.txt"),
                                     ["+mode=ramp", f"+ramp_v_per_us={rate}", f"+ramp_us={RAMP_START_US}",
-                                     f"+vddh_top={VDDH_TOP}", f"+stop_us={stop}", f"+reset_low={reset_low}"])
+                                     f"+vddh_top={vddh_top}", f"+stop_us={stop}", f"+reset_low={reset_low}"])
             during = [row for row in ref if row[0] >= RAMP_START_US]
             before = [row for row in ref if RAMP_START_US - 0.5 <= row[0] < RAMP_START_US]
             leads = [value for when, value in lead_ns(ref, fb) if when >= RAMP_START_US]
@@ -150,10 +164,9 @@ def main():
         sys.exit(f"vddh_records: {error}")
 
     lines.append(f"# cpu_s {child_cpu() - start:.1f}")
-    report = os.path.join(ROOT, "build", "vddh_records.txt")
-    with open(report, "w") as handle:
+    with open(args.report, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    print(f"written {report}")
+    print(f"written {args.report}")
 
 
 if __name__ == "__main__":
