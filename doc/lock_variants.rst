@@ -1,11 +1,11 @@
 Lock-bench variants
 ===================
 
-Two variants of the lock bench cover cases that are too long for every CI run. Both use the lock
-bench's circuit (benches/lockloop.inc) with the extracted core and the lock detector in the loop,
-and start from 0 V control. They were run once with ``signoff sim`` on a scratch configuration
+Five variants of the lock bench cover cases that are too long for every CI run. Each uses the lock
+bench's circuit (benches/lockcore.inc) with the extracted core and the lock detector in the loop,
+and starts from 0 V control. The first two were run once with ``signoff sim`` on a scratch configuration
 that lists them as benches, at ff_1p32V_85C (vddh 3.6 V), on the working tree that became commit
-609c196 (the lock bench files and the detector's RTL as committed there). benches/lockmeasure.py reads both raw files.
+609c196 (the lock bench files and the detector's RTL as committed there). benches/lockmeasure.py reads every raw file.
 
 Reference lost and returning
 ----------------------------
@@ -73,3 +73,83 @@ about 3 ns every reference cycle, and that pulse of 120 fC steps vctrl by tens o
 through C2. Period deviation and ripple therefore hold their limits only on a steady vddh; to
 keep the ripple under 1 mV a ramp would have to stay below about 1 mV/us. The datasheet states
 this beside the ramp limit.
+
+vddh sequencing
+---------------
+
+Three more variants follow the sequencing that the port table allows: vddh before vdd, or while
+the loop runs. They were run once with ``signoff sim`` at ff_1p32V_85C on a copy of commit
+286a8df with the three decks and benches/lockcore.inc added, which change no circuit. Their
+detector is the RTL of that commit, whose window for lock loss is the one of the present
+detector; its acquisition window was wider.
+
+benches/lock_vddhfirst.sp ramps vddh from 0 V to 3.6 V at 0.05 V/us with vdd, the bias, the
+reset and the reference all at 0 V, and brings them up 1 us after vddh arrives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Highest vc1 and vctrl while vdd is off
+     - 0.290 V and 0.276 V
+   * - Time above 3.3 V across the hv gate
+     - 1673 ns, by at most 47 mV (vddh 3.6 V against the lowest vc1 of 0.253 V)
+   * - vdd up (half way)
+     - 73.01 us
+   * - Lock
+     - 74.55 us, 1.54 us after vdd
+   * - In lock (flag + 1 us to 78 us): spe, period deviation, ripple
+     - -6.7 ps, 12.0 ps, 0.157 mV
+   * - CPU
+     - 1976 s
+
+While vdd is off, vc1 stays under 0.3 V, so the hv gate carries the whole rail, as it does at
+every start (the startup bench). The overstress lasts until the loop lifts vc1 after vdd comes
+up, and the loop then locks as from a cold start.
+
+benches/lock_vddhup.sp keeps vddh at 0 V through acquisition and ramps it to 1.8 V at
+0.05 V/us from 4 to 40 us. benches/lock_vddhdown.sp starts with vddh at 1.8 V and ramps it to
+0 V over the same span. Between them they cross, in both directions, the range in which the hv
+devices of C1 leave strong inversion (vddh within about 1 V of vc1). Above 1.8 V the case is
+that of the ramp after lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - vddh up from 0 V
+     - vddh down to 0 V
+   * - Lock flag set
+     - 1.51 us
+     - 2.07 us
+   * - Lowest lock flag from 4 to 42 us
+     - 1.32 V (held)
+     - 1.32 V (held)
+   * - vctrl from 4 to 42 us, lowest and highest
+     - 0.418 and 0.454 V
+     - 0.431 and 0.466 V
+   * - vc1 from 4 to 42 us, lowest and highest
+     - 0.442 and 0.457 V
+     - 0.428 and 0.444 V
+   * - Time above 3.3 V across the hv gate
+     - 0 ns
+     - 0 ns
+   * - Mean spe from flag + 1 us to 42 us
+     - -1973 ps
+     - 2029 ps
+   * - Worst period deviation and ripple over 10-cycle windows in that span
+     - 292 ps and 36.7 mV
+     - 288 ps and 35.7 mV
+   * - Frequency within 0.5 % for good
+     - 40.37 us, at the end of the ramp
+     - 40.29 us, at the end of the ramp
+   * - CPU
+     - 10107 s
+     - 10245 s
+
+The loop also acquires with vddh at 0 V, where the gates of C1 sit above their n-well. Through
+both ramps it keeps the lock flag with about 2 ns of fb lead or lag, inside
+the detector's window for lock loss, while the in-lock figures read as during the ramp after
+lock. The present detector sets the flag only with both edges in the same clkout period, so a
+loop that lost lock during such a ramp would set it again only once the ramp ends.
