@@ -632,13 +632,16 @@ def build(args):
     else:
         add("The model's vddh tone sweep and ramps (make vddh-sweep) are not part of this run.")
     add("")
-    add("Two lock-bench variants at ff, 1.32 V, 85 C are recorded in doc/lock_variants.rst "
+    add("Five lock-bench variants at ff, 1.32 V, 85 C are recorded in doc/lock_variants.rst "
         "(extracted core). With ref stopped for 2 us the lock detector holds the pfd in reset, vc1 "
         "stays near its lock point and the loop relocks by itself once ref returns. With vddh ramping "
         "at the allowed 0.05 V/us after lock, the lock flag holds, but the correction pulse that the "
         "ramp needs every reference cycle puts tens of millivolts of ripple on vctrl and hundreds of "
         "picoseconds of period deviation on clkout, so the in-lock figures above hold on a steady "
-        "vddh only.")
+        "vddh only. The same holds with vddh rising from 0 V after vdd and dropping to 0 V while the "
+        "loop runs, through the range where C1 leaves strong inversion: the flag stays set with about "
+        "2 ns of fb lead or lag. With vddh up before vdd, the loop locks 1.54 us after vdd, and the hv "
+        "gate carries up to 47 mV more than 3.3 V for 1.67 us, as at every start.")
     add("")
     add("## Drawn core")
     add("")

@@ -26,24 +26,25 @@ lockdetect (SystemVerilog): ref, fb, clkout, rst_n ─► lock
 ## Results
 
 The figures below come from one `make test` run through .ci/run on a clean clone of commit
-f85d49f (2026-12-23, 33.8 min on 8 cores). The vco, outbuf and dffs are simulated from their
+584b79f (2026-12-24, 28.5 min on 8 cores). The vco, outbuf and dffs are simulated from their
 extracted netlists (Magic, capacitance only) and the pfd, pump and loop filter from their
 schematics, so each row names the netlists in its bench. Every lock run starts from 0 V control.
 
 | Row | Limit | tt 1.2 V 27 C | ss 1.08 V -40 C | ff 1.32 V 85 C | ff 1.08 V 85 C | Netlist |
 |---|---|---|---|---|---|---|
-| Lock time (us) | at most 4 | 2.31 | 2.79 | 2.07 | 1.95 | extracted core |
-| Static phase error (ps) | -100 to 100 | 15.7 | 28.0 | -7.2 | -17.3 | extracted core |
-| Control ripple, pk-pk (mV) | at most 1 | 0.776 | 0.811 | 0.869 | 0.899 | extracted core |
-| Period deviation, 10 ref cycles (ps) | at most 30 | 14.1 | 13.3 | 11.3 | 13.0 | extracted core |
+| Lock time (us) | at most 4 | 2.39 | 2.86 | 2.15 | 2.03 | extracted core |
+| Static phase error (ps) | -100 to 100 | 16.4 | 26.9 | -7.5 | -16.8 | extracted core |
+| Control ripple, pk-pk (mV) | at most 1 | 0.777 | 0.812 | 0.866 | 0.887 | extracted core |
+| Period deviation, 10 ref cycles (ps) | at most 30 | 13.9 | 13.2 | 11.1 | 12.2 | extracted core |
 | Power in lock, with 150 uW for the detector (uW) | at most 500 | 403.4 | | | | extracted core |
 | vctrl at 200 MHz (V) | 0.3 to 0.8 | 0.433 | 0.563 | 0.445 | 0.326 | extracted core |
 | Droop in 1 us, pump off (mV) | at most 0.5 | 0.000 | 0.000 | 0.001 | 0.001 | extracted core |
 | First fb edge after power-up (ns) | at most 1000 | 180 | 280 | 177 | 187 | extracted core |
 | Phase margin with the T/2 delay (deg) | at least 45 | 51.2 | 51.1 | 52.0 | 51.9 | model, from extracted-core block runs |
-| Model lock time against transistors (%) | at most 20 | 0.22 | 1.59 | 1.91 | 2.06 | model and extracted core |
+| Model lock time against transistors (%) | at most 20 | 1.67 | 0.02 | 0.02 | 1.98 | model and extracted core |
 | Pump off, current into cp (nA) | at most 20 | 0.003 | 0.0004 | 0.097 | 0.073 | schematic pump, extracted vcobias |
 | Iup against Idn, 0.3 to 0.8 V (%) | at most 5 | 1.76 | 1.99 | 2.43 | 3.92 | schematic pump, extracted vcobias |
+| Loop filter's own drift, 0.3 to 0.8 V (mV/us) | at most 0.5 | 3.5e-9 | 3.7e-9 | 3.5e-9 | 3.5e-9 | schematic loop filter |
 | Least and greatest Icp, 0.3 to 0.8 V (uA) | 25 to 50 | 37.3, 38.1 | 35.9, 36.6 | 38.6, 39.5 | 37.4, 38.9 | schematic pump, extracted vcobias |
 | Tail charge, up less down (fC) | -1 to 1 | 0.208 | 0.067 | 0.177 | 0.059 | extracted core |
 | Pump and pfd static phase error (ps) | -100 to 100 | 17.4 | 27.2 | -9.6 | -19.7 | extracted core |
@@ -52,16 +53,17 @@ schematics, so each row names the netlists in its bench. Every lock run starts f
 
 Over 30 fixed-seed mismatch samples of the pump and pfd at tt, the static phase error reads
 -30.2 to 59.2 ps at 3 sigma (limit -100 to 100). The vco's gain at the lock point is 396 to 509
-MHz/V, f0 at 0 V control 89 to 118 MHz and fmax at vdd 307 to 525 MHz. The model locks in 1.91
-to 2.75 us, the same in Icarus and Verilator, against 1.95 to 2.79 us for the transistors, with
-a loop crossover of 1.52 to 1.76 MHz. Each lock run takes 952 to 1187 CPU seconds and prints
-them as cpu_s.
+MHz/V, f0 at 0 V control 89 to 118 MHz and fmax at vdd 307 to 525 MHz. The model locks in 1.99
+to 2.87 us, the same in Icarus and Verilator, against 2.03 to 2.86 us for the transistors, with
+a loop crossover of 1.52 to 1.76 MHz. Each lock run takes 1065 to 1231 CPU seconds on the loaded
+machine and prints them as cpu_s. The loop filter's drift is at the solver's resolution, since
+the kit's hv models carry no gate current.
 
 The lock detector's logic rows are met: its bench around the model finds no failure, its reset
 test on the synthesised netlist no unknown output, and the ORFS flow at a 1.9 ns clock leaves
-0.44 ns of setup slack, 0.12 ns of hold slack and no routing violation. Its power is not met.
-The flow reports 448.5 uW at 200 MHz in lock, against the 150 uW that the lock bench adds for
-it, so the whole IP takes about 700 uW at tt against the 500 uW limit (signoff/pending). The
+0.34 ns of setup slack, 0.12 ns of hold slack and no routing violation. Its power is not met.
+The flow reports 434.7 uW at 200 MHz in lock, against the 150 uW that the lock bench adds for
+it, so the whole IP takes about 690 uW at tt against the 500 uW limit (signoff/pending). The
 phase-noise rows are stretch goals and stay missed.
 
 ## Set-up

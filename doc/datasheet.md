@@ -17,7 +17,7 @@ ref ──► ┌─────┐ up_n ┌────────────
 lockdetect (SystemVerilog): ref, fb, clkout, rst_n ─► lock
 ```
 
-Every figure below comes from the CI run of commit f85d49f, unless its table names another run. The vco, outbuf and first dff are simulated from their extracted netlists (Magic, capacitance only), and each table and plot names the netlists of its bench.
+Every figure below comes from the clean-clone CI run of commit 584b79f, unless its table names another run. The vco, outbuf and first dff are simulated from their extracted netlists (Magic, capacitance only), and each table and plot names the netlists of its bench.
 
 ## Pins
 
@@ -59,35 +59,36 @@ Every lock run starts from 0 V control. The status is the sign-off tool's verdic
 
 | Row | Limit | Unit | tt 1.2 V 27 C | ss 1.08 V -40 C | ff 1.32 V 85 C | ff 1.08 V 85 C | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| Lock at the typical corner, from 0 V control | at most 4 | us | 2.31 |  |  |  | lock | met |
-| Lock from 0 V control: output within 0.5% of 200 MHz and flag set | at most 4 | us | 2.31 | 2.79 | 2.07 | 1.95 | lock | met |
-| Static phase error in lock, fb after ref | -100 to 100 | ps | 15.7 | 28 | -7.25 | -17.3 | lock | met |
+| Lock at the typical corner, from 0 V control | at most 4 | us | 2.39 |  |  |  | lock | met |
+| Lock from 0 V control: output within 0.5% of 200 MHz and flag set | at most 4 | us | 2.39 | 2.86 | 2.15 | 2.03 | lock | met |
+| Static phase error in lock, fb after ref | -100 to 100 | ps | 16.4 | 26.9 | -7.46 | -16.8 | lock | met |
 | Static phase error under mismatch, pump and PFD | -100 to 100 | ps | -30.2 to 59.2 (3sigma of 30 samples) |  |  |  | pumppfd | met |
-| Control ripple in lock, peak to peak | at most 1 | mV | 0.775 | 0.811 | 0.869 | 0.899 | lock | met |
-| Period deviation over 10 reference cycles in lock, peak to peak | at most 30 | ps | 14.1 | 13.3 | 11.3 | 13 | lock | met |
+| Control ripple in lock, peak to peak | at most 1 | mV | 0.777 | 0.812 | 0.866 | 0.887 | lock | met |
+| Period deviation over 10 reference cycles in lock, peak to peak | at most 30 | ps | 13.9 | 13.2 | 11.1 | 12.2 | lock | met |
 | Control voltage at which the VCO reaches 200 MHz | 0.3 to 0.8 | V | 0.433 | 0.563 | 0.445 | 0.326 | vco | met |
 | Control droop in 1 us with the pump held off | at most 0.5 | mV | 0 | 0 | 0.0011 | 0.001 | droop | met |
 | Power in lock | at most 500 | uW | 403 |  |  |  | lock | met |
 | VCO phase noise at 1 MHz offset, estimated from .noise of one delay stage | at most -95 (stretch) | dBc/Hz | -87 |  |  |  | pnoise | missed (stretch) |
 | First divided edge after the supplies ramp up | at most 1000 | ns | 180 | 280 | 177 | 187 | startup | met |
 | Loop phase margin with the sampling delay, from block simulations | at least 45 | deg | 51.2 | 51.1 | 52 | 51.9 | model | met |
-| Lock time of the real-number model against the transistors | at most 20 | % | 0.22 | 1.59 | 1.91 | 2.06 | model | met |
+| Lock time of the real-number model against the transistors | at most 20 | % | 1.67 | 0.02 | 0.02 | 1.98 | model | met |
 | Lock detector bench around the model, failed checks | at most 0 |  | 0 |  |  |  | lockdetect_bench | met |
 | Lock detector reset test in Icarus, unknown outputs | at most 0 |  | 0 |  |  |  | lockdetect_reset | met |
-| Lock detector worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | 0.439 |  |  |  | lockdetect_flow | met |
-| Lock detector worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | 0.123 |  |  |  | lockdetect_flow | met |
+| Lock detector worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | 0.341 |  |  |  | lockdetect_flow | met |
+| Lock detector worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | 0.122 |  |  |  | lockdetect_flow | met |
 | Lock detector routing violations | at most 0 |  | 0 |  |  |  | lockdetect_flow | met |
 | Current into cp with the pump held off, worst magnitude over 0.3 to 0.8 V | at most 20 | nA | 0.00348 | 0.000378 | 0.0973 | 0.0733 | pumpdc | met |
 | Up and down currents, worst \|Iup - Idn\| over their mean, 0.3 to 0.8 V | at most 5 | % | 1.76 | 1.99 | 2.43 | 3.92 | pumpdc | met |
+| Loop filter's own leakage over 0.3 to 0.8 V, as control drift with the pump held off | at most 0.5 | mV/us | 3.52e-09 | 3.67e-09 | 3.53e-09 | 3.54e-09 | filterleak | met |
 | Least of the up and down currents over 0.3 to 0.8 V, inside the range of Icp over which the loop keeps its phase margin | at least 25 | uA | 37.3 | 35.9 | 38.6 | 37.4 | pumpdc | met |
 | Greatest of the up and down currents over 0.3 to 0.8 V, inside the range of Icp over which the loop keeps its phase margin | at most 50 | uA | 38.1 | 36.6 | 39.5 | 38.9 | pumpdc | met |
-| Up tail charge less down tail charge, after the reset window | -1 to 1 | fC | 0.208 | 0.0675 | 0.177 | 0.0586 | pumppfd | met |
+| Up tail charge less down tail charge, after the reset window | -1 to 1 | fC | 0.208 | 0.0675 | 0.177 | 0.0586 | pumptail | met |
 | Static phase error of the pump and pfd without mismatch | -100 to 100 | ps | 17.4 | 27.2 | -9.62 | -19.7 | pumppfd | met |
 | First divider's output frequency over half the VCO's, with vctrl at vdd | 0.99 to 1.01 |  | 1 | 1.0001 | 1 | 0.99987 | vco | met |
 | VCO phase noise estimate at 1 MHz offset at every corner | at most -95 (stretch) | dBc/Hz | -87 | -83.2 | -88 | -86.4 | pnoise | missed (stretch) |
-| Lock detector power in lock at 200 MHz, typical standard-cell corner | at most 150 (stretch) | uW | 449 |  |  |  | lockdetect_flow | missed (stretch) |
+| Lock detector power in lock at 200 MHz, typical standard-cell corner | at most 150 (stretch) | uW | 435 |  |  |  | lockdetect_flow | missed (stretch) |
 
-The lock bench's power in lock adds 150 uW for the lock detector, which d_cosim simulates without drawing current. The detector's own flow reports 449 uW at 200 MHz with in-lock activity (row lockdetect_power), so the whole IP takes about 702 uW at tt, against the specification's 500 uW.
+The lock bench's power in lock adds 150 uW for the lock detector, which d_cosim simulates without drawing current. The detector's own flow reports 435 uW at 200 MHz with in-lock activity (row lockdetect_power), so the whole IP takes about 688 uW at tt, against the specification's 500 uW.
 
 | Bench | Netlists |
 |---|---|
@@ -102,6 +103,8 @@ The lock bench's power in lock adds 150 uW for the lock detector, which d_cosim 
 | lockdetect_reset | logic, the synthesised netlist in Icarus |
 | lockdetect_flow | logic, the stock OpenROAD flow |
 | pumpdc | extracted vcobias; schematic chargepump, pfd |
+| filterleak | schematic loopfilter |
+| pumptail | extracted core; schematic chargepump, loopfilter, pfd, sg13g2_buf_1 |
 
 ## Loop model
 
@@ -113,9 +116,9 @@ To show what the hv capacitor buys, the droop bench was also run with a twin loo
 
 | Corner | C1 | Gate area (um2) | vctrl at lock (V) | Drift in 1 us (mV) | Leakage (nA) | Droop at 0.3 V, magnitude (mV) | Run |
 |---|---|---|---|---|---|---|---|
-| tt 1.2 V 27 C | hv PMOS to vddh | 13440 | 0.432 | 0.0000 | 0 | 0.0001 | CI run of commit f85d49f |
+| tt 1.2 V 27 C | hv PMOS to vddh | 13440 | 0.432 | 0.0000 | 0 | 0.0001 | clean-clone CI run of commit 584b79f |
 | tt 1.2 V 27 C | thin-oxide NMOS to vss | 5500 | 0.432 | -0.1941 | -12.1 | 0.0485 | make droop-compare on commit f85d49f |
-| ff 1.32 V 85 C | hv PMOS to vddh | 13440 | 0.443 | 0.0011 | 0.0686 | 0.0014 | CI run of commit f85d49f |
+| ff 1.32 V 85 C | hv PMOS to vddh | 13440 | 0.443 | 0.0011 | 0.0686 | 0.0014 | clean-clone CI run of commit 584b79f |
 | ff 1.32 V 85 C | thin-oxide NMOS to vss | 5500 | 0.443 | -1.4176 | -88.5 | 0.3731 | make droop-compare on commit f85d49f |
 
 At tt 1.2 V 27 C the thin-oxide C1 droops 0.194 mV in 1 us and the hv array 0 mV, against the specification's limit of 0.5 mV. At ff 1.32 V 85 C the thin-oxide C1 droops 1.42 mV in 1 us and the hv array 0.0011 mV, against the specification's limit of 0.5 mV.
@@ -124,7 +127,7 @@ The thin-oxide gate leaks into vc1 through its tunneling current, and the hv gat
 
 ## Records on the model and long transistor runs
 
-The vddh tone sweep and ramps are too long for transistors in CI and run on the model with the tt parameters (make vddh-sweep on commit f85d49f, make vddh-sweep; model). A tone of 0.5 mV peak-to-peak is applied on vddh, to which C1 is referred, and the period deviation and ripple are the worst over 10-cycle windows. The model has none of the transistors' own disturbances, so it reads lower than the lock bench does at 3 MHz.
+The vddh tone sweep and ramps are too long for transistors in CI and run on the model with the tt parameters (make vddh-sweep on the working tree of commit d4df482, make vddh-sweep; model). A tone of 0.5 mV peak-to-peak is applied on vddh, to which C1 is referred, and the period deviation and ripple are the worst over 10-cycle windows. The model has none of the transistors' own disturbances, so it reads lower than the lock bench does at 3 MHz.
 
 | vddh tone (MHz) | Period deviation, 10 cycles (ps) | Control ripple (mV) | Lock held |
 |---|---|---|---|
@@ -148,11 +151,35 @@ The vddh tone sweep and ramps are too long for transistors in CI and run on the 
 | 0.2 | high | dropped, then set again | 12.790 / -12.861 | 0.3704 to 0.4867 |
 | 0.05 | low | low throughout | none | -0.2432 to 1.5232 |
 
-Two lock-bench variants at ff, 1.32 V, 85 C are recorded in doc/lock_variants.rst (extracted core). With ref stopped for 2 us the lock detector holds the pfd in reset, vc1 stays near its lock point and the loop relocks by itself once ref returns. With vddh ramping at the allowed 0.05 V/us after lock, the lock flag holds, but the correction pulse that the ramp needs every reference cycle puts tens of millivolts of ripple on vctrl and hundreds of picoseconds of period deviation on clkout, so the in-lock figures above hold on a steady vddh only.
+With the parameters of ff, 1.32 V, 85 C (tests/cases/model_ff.params, make vddh-sweep on the working tree of commit d4df482, make vddh-sweep; model), where vddh is 3.6 V:
+
+| vddh tone (MHz) | Period deviation, 10 cycles (ps) | Control ripple (mV) | Lock held |
+|---|---|---|---|
+| none | 0.006 | 0.0100 | yes |
+| 0.1 | 1.063 | 0.1220 | yes |
+| 0.2 | 2.105 | 0.2420 | yes |
+| 0.5 | 4.915 | 0.5570 | yes |
+| 1 | 8.196 | 0.9930 | yes |
+| 2 | 8.787 | 0.9600 | yes |
+| 3 | 7.937 | 0.7930 | yes |
+| 5 | 6.479 | 0.5780 | yes |
+| 7 | 6.370 | 0.5570 | yes |
+| 10 | 5.307 | 0.4620 | yes |
+| 13 | 4.921 | 0.4230 | yes |
+| 15 | 4.397 | 0.3820 | yes |
+| 20 | 3.648 | 0.3250 | yes |
+
+| Ramp (V/us) | rst_n | Lock flag | fb lead over ref, most and least (ns) | vctrl (V) |
+|---|---|---|---|---|
+| 0.05 | high | held | 3.186 / -3.221 | 0.4168 to 0.4677 |
+| 0.2 | high | dropped, then set again | 12.786 / -12.949 | 0.3718 to 0.5027 |
+| 0.05 | low | low throughout | none | -0.1570 to 1.5580 |
+
+Five lock-bench variants at ff, 1.32 V, 85 C are recorded in doc/lock_variants.rst (extracted core). With ref stopped for 2 us the lock detector holds the pfd in reset, vc1 stays near its lock point and the loop relocks by itself once ref returns. With vddh ramping at the allowed 0.05 V/us after lock, the lock flag holds, but the correction pulse that the ramp needs every reference cycle puts tens of millivolts of ripple on vctrl and hundreds of picoseconds of period deviation on clkout, so the in-lock figures above hold on a steady vddh only. The same holds with vddh rising from 0 V after vdd and dropping to 0 V while the loop runs, through the range where C1 leaves strong inversion: the flag stays set with about 2 ns of fb lead or lag. With vddh up before vdd, the loop locks 1.54 us after vdd, and the hv gate carries up to 47 mV more than 3.3 V for 1.67 us, as at every start.
 
 ## Drawn core
 
-The core holds the vco, the outbuf and the first dff, drawn in Magic and checked by DRC, LVS and extraction in the drawn core's own sign-off run, the CI run of commit f85d49f, whose verdict was PASS. Its three cells cover 820 um2 before placement.
+The core holds the vco, the outbuf and the first dff, drawn in Magic and checked by DRC, LVS and extraction in the drawn core's own sign-off run, the clean-clone CI run of commit 584b79f, whose verdict was PASS. Its three cells cover 820 um2 before placement.
 
 | Cell | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
