@@ -134,8 +134,32 @@ module lockdetect_tb;
       $display("%s: lock fell %0.1f ns after the last edge", what, $realtime - since);
   endtask
 
+  // clk off frequency with fb at clk/8 and ref at 25 MHz: lock must stay low
+  task automatic off_frequency(input real half_period, input int count, input string what);
+    restart();
+    fork
+      begin
+        clk_half = half_period;
+        repeat (count) begin
+          cycle(0.0, 1'b1, 1'b0);
+          if (lock === 1'b1) begin
+            failures++;
+            $display("FAIL %s: lock asserted at %0t", what, $realtime);
+            break;
+          end
+        end
+      end
+      forever begin
+        repeat (4) @(posedge clk);
+        fb_in = ~fb_in;
+      end
+    join_any
+    disable fork;
+    clk_half = 2.5;
+    fb_in = 1'b0;
+  endtask
+
   int seed = 7;
-  real half_periods[2] = '{2.5 * 1.01, 2.5 / 1.01};
 
   initial begin
     $timeformat(-9, 1, " ns", 0);
@@ -312,60 +336,12 @@ module lockdetect_tb;
     acquire(0.0, "relock after reset");
 
     // No lock off frequency
-    restart();
-    fork
-      begin
-        clk_half = 1.0;
-        repeat (40) cycle(0.0, 1'b1, 1'b0);
-      end
-      forever begin
-        repeat (4) @(posedge clk);
-        fb_in = ~fb_in;
-      end
-    join_any
-    disable fork;
-    expect_lock(1'b0, "clk at 500 MHz, fb at clk/8");
-    clk_half = 2.5;
-    restart();
-    fork
-      begin
-        clk_half = 2.5 * 1.06;
-        repeat (40) cycle(0.0, 1'b1, 1'b0);
-      end
-      forever begin
-        repeat (4) @(posedge clk);
-        fb_in = ~fb_in;
-      end
-    join_any
-    disable fork;
-    expect_lock(1'b0, "clk period 6% long, fb at clk/8");
-    clk_half = 2.5;
+    off_frequency(1.0, 40, "clk at 500 MHz, fb at clk/8");
+    off_frequency(2.5 * 1.06, 40, "clk period 6% long, fb at clk/8");
 
     // 1% off over more than one beat of 4 us, so every phase passes the window
-    foreach (half_periods[k]) begin
-      restart();
-      fork
-        begin
-          clk_half = half_periods[k];
-          repeat (120) begin
-            cycle(0.0, 1'b1, 1'b0);
-            if (lock === 1'b1) begin
-              failures++;
-              $display("FAIL clk half period %0.4f ns, fb at clk/8: lock asserted at %0t",
-                       half_periods[k], $realtime);
-              break;
-            end
-          end
-        end
-        forever begin
-          repeat (4) @(posedge clk);
-          fb_in = ~fb_in;
-        end
-      join_any
-      disable fork;
-    end
-    clk_half = 2.5;
-    fb_in = 1'b0;
+    off_frequency(2.5 * 1.01, 120, "clk period 1% long, fb at clk/8");
+    off_frequency(2.5 / 1.01, 120, "clk period 1% short, fb at clk/8");
 
     if (failures == 0)
       $display("PASS");
