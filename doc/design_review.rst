@@ -310,8 +310,7 @@ The row filter_leak holds the loop filter's own leakage under 0.5 mV/us, the dro
 over the whole control range from 0.3 to 0.8 V at every corner. The filterleak bench ties the
 filter's three nodes to one source, reads the DC current into them and the capacitance at
 10 kHz (63 to 65 pF), and prints their ratio. For the hv array the kit's models give no gate
-current, so the bench reads about 2e-16 A, at the solver's resolution (signoff sim at the four
-corners on the working tree of this change). The droop bench still measures the whole held
+current, so the bench reads about 2e-16 A, at the solver's resolution (signoff sim at the four corners on the working tree of commit 2d85204, and the clean-clone CI run of commit 584b79f). The droop bench still measures the whole held
 circuit at the loop's own lock point. The planted fault tests/faults/thin_oxide_capacitor.patch
 draws C1 from sg13_lv_pmos, which puts the 3.0 to 3.6 V rail across a thin gate oxide. On a copy
 with the patch applied, signoff sim of the same bench read 25 uA at tt and 108 uA at ff, 1.32 V,

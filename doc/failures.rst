@@ -310,3 +310,19 @@ tree synthesis (signal 11) because the tick register feeds its own input, and th
 of lockdetect_bench failed on it. Each register on clkout reads 13 to 17 uW in the vectorless
 report with its share of the clock tree, so even five of them and the tick domain land near
 150 uW. The attempt was not taken into the design. The detector of the fix above reads 434.7 uW.
+
+The filter leakage row could not run in CI
+------------------------------------------
+
+The first clean-clone CI run with the filterleak bench (commit f88cc9e) ended in SIGNOFF FAIL.
+signoff refused the row filter_leak because its deck never uses {vdd}, which every corner sets,
+and with the row unjudged the thin-oxide fault could catch nothing. `signoff sim` of the bench
+had run without complaint, since it does not make that check. The loop filter has no core
+supply, so the row now says so in its reason, and the next run (commit 584b79f) passed.
+
+The vddh sequencing runs stopped early
+--------------------------------------
+
+The first runs of lock_vddhup and lock_vddhdown at ff_1p32V_85C used ngspice's default reltol
+and stopped with "timestep too small" at 1.65 us and 0.67 us, during acquisition. They now use
+reltol = 1e-4 as the lock bench does, and ran to their end.

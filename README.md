@@ -117,7 +117,7 @@ same clkout period, with both inputs sampled on the falling clkout edge. Once se
 only by two cycles in a row in which fb lands more than one clkout cycle from ref, or by a lost
 ref or fb. The narrow window keeps a reference 1% off frequency from ever setting the flag, and
 the wide one keeps the flag through a vddh ramp at the allowed 0.05 V/us, which needs about 3 ns
-of fb lead.
+of fb lead (make vddh-sweep on the model, with the tt and the ff parameters).
 
 With the pump held off, C1 couples a vddh ramp onto vc1 almost one for one, which is why vddh
 may only move before vdd or while the loop runs. While the loop runs, a ramp at the allowed
