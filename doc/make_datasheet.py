@@ -36,6 +36,9 @@ DETECTOR_ALLOWANCE_UW = 150
 VDDH_RIPPLE_MV_PP = 0.5
 VDDH_RIPPLE_BAND_MHZ = (0.1, 20)
 HV_GATE_LIMIT_V = 3.3
+# the lock bench's supply (benches/lockcore.inc): 1 ohm and three 60 x 60 um cap_cmim
+VDD_SOURCE_OHM = 1
+VDD_DECOUPLING_PF = 16
 
 PLOT_FILES = {
     "vco": "datasheet_vco.png",
@@ -534,9 +537,17 @@ def build(args):
     add(f"| vddh ramp rate | | | {VDDH_RAMP_V_PER_US} | V/us |")
     add(f"| vddh ripple, {VDDH_RIPPLE_BAND_MHZ[0]} to {VDDH_RIPPLE_BAND_MHZ[1]} MHz | | | "
         f"{VDDH_RIPPLE_MV_PP} | mV pk-pk |")
+    add(f"| vdd source resistance | | | {VDD_SOURCE_OHM} | ohm |")
+    add(f"| vdd decoupling on chip, at the IP | {VDD_DECOUPLING_PF} | | | pF |")
     add("")
-    add(f"vddh may ramp only before vdd or while the loop runs. With the pump held off, C1 couples a "
-        f"ramp on vddh onto vc1 almost one for one. The ripple limit comes from the same coupling, "
+    add(f"Every figure below was taken with vdd supplied through {VDD_SOURCE_OHM} ohm and "
+        f"{VDD_DECOUPLING_PF} pF of cap_cmim between vdd and vss beside the IP (three 60 x 60 um "
+        f"plates, benches/lockcore.inc), so the user must provide at least this decoupling and at "
+        f"most this source resistance. No run has been made with a softer supply.")
+    add("")
+    add(f"vddh may ramp only before vdd or while the lock flag is set. With the pump held off, C1 "
+        f"couples a ramp on vddh onto vc1 almost one for one, and the pump is held off both while "
+        f"rst_n is low and while ref is absent. The ripple limit comes from the same coupling, "
         f"because ripple between the loop bandwidth and the pole of R1 and C2 reaches the control node "
         f"and the loop answers it with correction pulses.")
     add("")
@@ -560,9 +571,10 @@ def build(args):
         analog = power[0][1] - DETECTOR_ALLOWANCE_UW
         add(f"The lock bench's power in lock adds {DETECTOR_ALLOWANCE_UW} uW for the lock detector, "
             f"which d_cosim simulates without drawing current. The detector's own flow reports "
-            f"{detector[0][1]:.0f} uW at 200 MHz with in-lock activity (row lockdetect_power), so the "
-            f"whole IP takes about {analog + detector[0][1]:.0f} uW at tt, against the "
-            f"specification's 500 uW.")
+            f"{detector[0][1]:.1f} uW at 200 MHz in lock (row lockdetect_power; OpenSTA, with the "
+            f"inputs' in-lock activity propagated vectorless), so the whole IP takes about "
+            f"{analog + detector[0][1]:.0f} uW at tt ({analog:.1f} uW analog plus "
+            f"{detector[0][1]:.1f} uW), against the specification's 500 uW.")
         add("")
     add("| Bench | Netlists |")
     add("|---|---|")

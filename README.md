@@ -62,8 +62,9 @@ the kit's hv models carry no gate current.
 The lock detector's logic rows are met: its bench around the model finds no failure, its reset
 test on the synthesised netlist no unknown output, and the ORFS flow at a 1.9 ns clock leaves
 0.34 ns of setup slack, 0.12 ns of hold slack and no routing violation. Its power is not met.
-The flow reports 434.7 uW at 200 MHz in lock, against the 150 uW that the lock bench adds for
-it, so the whole IP takes about 690 uW at tt against the 500 uW limit (signoff/pending). The
+The flow reports 434.7 uW at 200 MHz in lock (OpenSTA, with the inputs' in-lock activity
+propagated vectorless), against the 150 uW that the lock bench adds for it, so the whole IP takes
+about 688 uW at tt (253.4 uW analog plus 434.7 uW) against the 500 uW limit (signoff/pending). The
 phase-noise rows are stretch goals and stay missed.
 
 ## Set-up
@@ -97,7 +98,7 @@ item is listed in signoff/pending, with its reason.
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | Core, 1.08 to 1.32 V |
-| vddh | supply | Capacitor rail, 3.0 to 3.6 V, no DC load. It must ramp no faster than 0.05 V/us, and only before vdd or while the loop runs, and carry no more than 0.5 mV peak-to-peak of ripple between 0.1 and 20 MHz |
+| vddh | supply | Capacitor rail, 3.0 to 3.6 V, no DC load. It must ramp no faster than 0.05 V/us, and only before vdd or while the lock flag is set, and carry no more than 0.5 mV peak-to-peak of ripple between 0.1 and 20 MHz |
 | iref | input | Bias current, 10 uA sunk into the IP |
 | ref | input | 25 MHz reference, CMOS levels |
 | rst_n | input | Active-low reset of the pfd, the divider and the lock detector |
@@ -120,10 +121,14 @@ the wide one keeps the flag through a vddh ramp at the allowed 0.05 V/us, which 
 of fb lead (make vddh-sweep on the model, with the tt and the ff parameters).
 
 With the pump held off, C1 couples a vddh ramp onto vc1 almost one for one, which is why vddh
-may only move before vdd or while the loop runs. While the loop runs, a ramp at the allowed
-0.05 V/us keeps the lock flag high, but the correction pulse that it needs every reference cycle
-puts 37 mV of ripple on vctrl and 306 ps of period deviation on clkout (doc/lock_variants.rst);
-the in-lock figures hold on a steady vddh.
+may only move before vdd or while the lock flag is set. Note that the pump is held off whenever
+rst_n is low and also whenever ref is absent, since ref_active then holds the pfd in reset, so a
+running ring without a reference is no safe time for a ramp. At 0.05 V/us C1 carries 3 uA
+against a held-off leakage well below a nanoampere, so a ramp from 3.0 to 3.6 V in that state
+would lift vctrl by nearly 0.6 V (hand calculation). While the lock flag is set, a ramp at the
+allowed 0.05 V/us keeps the flag high, but the correction pulse that it needs every reference
+cycle puts 37 mV of ripple on vctrl and 306 ps of period deviation on clkout
+(doc/lock_variants.rst); the in-lock figures hold on a steady vddh.
 
 The vddh ripple limit comes from the loop filter itself. C1 is referred to vddh, so ripple on the
 rail between the loop bandwidth and the pole of R1 and C2 (about 13 MHz) reaches the control node
