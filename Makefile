@@ -15,7 +15,7 @@ PYTHON ?= python3
 # Debian's python3 carries the plotting packages that .ci/run installs
 PLOT_PYTHON ?= /usr/bin/python3
 
-.PHONY: all netlist rtl gds picture typical corners unit test layout model lockdetect datasheet droop-compare vddh-sweep clean
+.PHONY: all netlist rtl gds picture typical corners unit test layout model lockdetect datasheet droop-compare vddh-sweep drift clean
 
 all: netlist rtl
 
@@ -108,6 +108,15 @@ vddh-sweep:
 	$(PYTHON) model/vddh_records.py
 	$(PYTHON) model/vddh_records.py --params tests/cases/model_ff.params --out $(BUILD)/model_ff \
 	  --report $(BUILD)/vddh_records_ff.txt
+
+# The held-off control's drift after a long reference loss, at every corner,
+# outside CI; each corner gets its own folder
+DRIFT_CORNERS := tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C ff_1p08V_85C
+drift: netlist gds
+	for corner in $(DRIFT_CORNERS); do \
+	  signoff sim $(CONFIG) drift --corner $$corner -j 1 --out $(BUILD)/drift/$$corner || exit 1; \
+	done
+
 
 clean:
 	rm -rf $(BUILD)
