@@ -3,18 +3,17 @@ nostarve pump and pfd: net charge per cycle at the loop's own lock point, fb fro
 
 .control
 * both sides
-reset
-tran 20p 172n 0 0.2n
-meas tran qnet integ vsense#branch from=88n to=128n
-meas tran vctrl_pp pp v(vctrl) from=89n to=128n
-meas tran tref when v(ref)=$&half rise=1 td=88n
-meas tran tfb when v(fb)=$&half rise=1 td=88n
-meas tran iup avg vsense#branch from=132n to=133.5n
-meas tran idn avg vsense#branch from=167.8n to=169.8n
-meas tran tupon when up_n=$&half fall=1 td=88n
-meas tran tupoff when up_n=$&half rise=1 td=88n
-meas tran tdnon when dn=$&half rise=1 td=88n
-meas tran tdnoff when dn=$&half fall=1 td=88n
+tran 20p 102n 0 1n
+meas tran qnet integ vsense#branch from=48n to=88n
+meas tran vctrl_pp pp v(vctrl) from=49n to=88n
+meas tran tref when v(ref)=$&half rise=1 td=48n
+meas tran tfb when v(fb)=$&half rise=1 td=48n
+meas tran iup avg vsense#branch from=92n to=93.5n
+meas tran idn avg vsense#branch from=99.8n to=101.8n
+meas tran tupon when up_n=$&half fall=1 td=48n
+meas tran tupoff when up_n=$&half rise=1 td=48n
+meas tran tdnon when dn=$&half rise=1 td=48n
+meas tran tdnoff when dn=$&half fall=1 td=48n
 let icp = (iup - idn)/2
 
 * spe as the lock bench reads it: the input offset at which the net charge is zero.

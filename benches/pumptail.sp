@@ -2,14 +2,12 @@ nostarve pump tails: charge of each side inside and after its reset window, at t
 .include pumploop.inc
 
 .control
-reset
-
 * up side alone
 alter rdnl 1e12
 alter rdnh 1
-tran 20p 110n 0 0.2n
-meas tran tupon when up_n=$&half fall=1 td=88n
-meas tran tupoff when up_n=$&half rise=1 td=88n
+tran 20p 64n 0 1n
+meas tran tupon when up_n=$&half fall=1 td=48n
+meas tran tupoff when up_n=$&half rise=1 td=48n
 let tend = tupoff + 10n
 meas tran qwin integ vsense#branch from=tupon to=tupoff
 meas tran qtail integ vsense#branch from=tupoff to=tend
@@ -25,9 +23,9 @@ alter rdnl 1
 alter rdnh 1e12
 alter rupl 1e12
 alter ruph 1
-tran 20p 110n 0 0.2n
-meas tran tdnon when dn=$&half rise=1 td=88n
-meas tran tdnoff when dn=$&half fall=1 td=88n
+tran 20p 64n 0 1n
+meas tran tdnon when dn=$&half rise=1 td=48n
+meas tran tdnoff when dn=$&half fall=1 td=48n
 let tend = tdnoff + 10n
 meas tran qwin integ vsense#branch from=tdnon to=tdnoff
 meas tran qtail integ vsense#branch from=tdnoff to=tend
