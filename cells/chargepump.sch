@@ -179,14 +179,16 @@ C {lab_pin.sym} 940 970 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 940 1030 0 1 {name=l92 lab=pb}
 T {Holds pb while MAU pulls su} 880 1045 0 0 0.15 0.15 {}
 T {Up} 200 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1600 0 0 {name=MIUP l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1600 0 0 {name=MIUP l=0.13u w=2.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1600 0 0 {name=l93 lab=up_n}
 C {lab_pin.sym} 320 1570 0 1 {name=l94 lab=vdd}
 C {lab_pin.sym} 320 1630 0 1 {name=l95 lab=up}
 C {lab_pin.sym} 320 1600 0 1 {name=l96 lab=vdd}
-T {2.1u slows the up turn-on to offset
-the pfd's late dn. With MIUN, 4.5 um
-on up_n, the same as on dn} 240 1645 0 0 0.15 0.15 {}
+T {2.35u slows the up turn-on to offset
+the pfd's late dn, and puts the static
+phase error midway between ss and ff
+at 1.08 V. With MIUN, 4.75 um on up_n
+against 4.5 um on dn} 240 1645 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=MIUN l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1800 0 0 {name=l97 lab=up_n}
 C {lab_pin.sym} 320 1770 0 1 {name=l98 lab=up}
