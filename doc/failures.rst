@@ -326,3 +326,71 @@ The vddh sequencing runs stopped early
 The first runs of lock_vddhup and lock_vddhdown at ff_1p32V_85C used ngspice's default reltol
 and stopped with "timestep too small" at 1.65 us and 0.67 us, during acquisition. They now use
 reltol = 1e-4 as the lock bench does, and ran to their end.
+
+pumppfd spent most of its time on a ring that should have rested
+-----------------------------------------------------------------
+
+pumppfd took 55.7 CPU seconds a sample at ss, 1.08 V, -40 C (plain ngspice on a copy of the
+run folder, 2026-12-24), too slow for 30 samples at four corners. The pump run held vctrl on a
+ring that was meant to rest at its balanced point, but the ring started by itself within a few
+ns and set a 35 ps mean time step over the whole 172 ns (4902 points). A kit NMOS on vbn now
+holds the NMOS starve devices off in the pump runs, so the ring parks with every node high,
+and the pump run takes 936 points. With the ring held or running, spe read -23.75 and -23.77
+ps at ff, 1.08 V, 85 C at reltol 1e-5. The three search runs were also shortened, and the same
+sample took 15.6 CPU seconds.
+
+A current reading fell between two time steps
+---------------------------------------------
+
+With a 1 ns step cap in the pump run, one mismatch sample at ss stopped pumppfd's Icp reading
+with "out of interval": the up current was flat, and the steps at 92.5 and 93.5 ns left a single
+point inside the 92 to 93.5 ns window. The ref source now has corner points at the edges of
+both current windows, so each gets its own time steps.
+
+The lock point search misread the ring at ff
+--------------------------------------------
+
+The first short search read the period between the third and fourth clkout rise after the kick,
+which settled within 0.05% at ss. At ff, 1.32 V, 85 C the kick gave an extra clkout edge and
+the bias lines (ioff and vbn) took until about 20 ns to reach their running values, so that
+period read 2% short, and the search moved away from 200 MHz (205.7, 216.5 and 226.3 MHz at
+0.500, 0.487 and 0.507 V). The search now reads the first period that starts after 21 ns, within
+0.1% of the settled ring at the four corners, and its first run only places the second. The
+lock points lie within 1.7 mV of a search iterated to convergence at reltol 1e-4 with an 80 ps
+step cap.
+
+Longer sink mirror devices slowed the down side
+-----------------------------------------------
+
+Over 12 seeds at ss, 1.08 V, -40 C, the sink's diode MD3 and mirror MCD (3u/1u and 4 x 3u/1u)
+carried 15 and 11 ps of the static phase error's 27 ps sigma, the largest two shares. Doubling
+both L and W moved the mean of 15 samples from +24 to -259 ps, and doubling L alone moved the
+nominal spe from +23 to -174 ps (-134 ps with four times the vgn line capacitor). With L 1.3 um
+it moved by -59 ps at ss and -72 to -76 ps at ff, and Idn fell by about 2%. The source-switched sink forms
+its channel at every turn-on, and its transit time grows with L squared, so a longer MCD lags
+the up side. The sink stays at 1 um; the spread was cut by the reset window and the pfd
+instead.
+
+An RC reset delay stayed as corner-dependent as gates
+-----------------------------------------------------
+
+The pfd's window of 885 ps at ss against 504 ps at ff, 1.08 V, 85 C is a ratio of 1.76, while
+the pump's up side needs 618 and 418 ps to come within 5% of its current, a ratio of 1.48. A
+longer rppd with a smaller cap_cmim and a twice wider driver still gave 1.67 to 1.71, because
+the xd inverter's threshold and the driver move with the corner as much as the gates do. A
+PMOS charging xn in saturation gave 1.13 to 1.41, flatter for longer L. With its gate on x, a
+10u/2u charger loaded the NAND4, and between a switch and xn a 2 um long one dumped its channel
+charge into xn at each turn-on, pulling it to -0.46 V, so the window stayed above 1 ns. The
+charger is now 4u/0.9u with its gate at vss, behind a 2u switch.
+
+Control ripple at ff, 1.08 V, 85 C rose by 0.02 mV
+--------------------------------------------------
+
+With the new reset delay and the doubled pfd, the lock bench at ff_1p08V_85C with vddh 3.6 V read
+0.907 mV of control ripple, against 0.888 mV for the previous pfd and pump at the same corner and
+vddh (signoff sim of the lock bench on commit adc96f3 and on 0de4022, 2026-12-24). The vctrl
+waveform averaged over the reference cycles in lock is the same for both within 0.03 mV, so the
+difference lies in the windows where the 3 MHz vddh tone and the pulses add. Setting the pump's
+first up inverter back from 2.35u to 2.1u or to 2.25u moved the lock bench's spe to -15.3 and
+-20.5 ps but read 0.907 and 0.925 mV, so the inverter does not set it. The ripple stays under
+the 1 mV row; its cause is not pinned down.
