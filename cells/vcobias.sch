@@ -10,18 +10,21 @@ C {iopin.sym} 40 -440 0 0 {name=p2 lab=ioff}
 C {iopin.sym} 40 -400 0 0 {name=p3 lab=vbn}
 C {iopin.sym} 40 -360 0 0 {name=p4 lab=vdd}
 C {iopin.sym} 40 -320 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 -200 0 0 {name=MIN l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -200 0 0 {name=MIN l=3.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 -200 0 0 {name=l6 lab=vctrl}
 C {lab_pin.sym} 280 -230 0 0 {name=l7 lab=ioff}
 C {lab_pin.sym} 280 -170 0 0 {name=l8 lab=src}
 C {lab_pin.sym} 280 -200 0 0 {name=l9 lab=vss}
-T {input, moderate inversion near lock;
-L 1 um for matching and 1/f} 300 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 280 -100 0 0 {name=RS w=1.0e-6 l=75.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {input, W/L 1.5/3.5 so that it runs in strong
+inversion near the point where Vgs no longer
+moves with temperature: the lock point then
+moves less from ss at -40 C to ff at 85 C} 300 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 280 -100 0 0 {name=RS w=1.0e-6 l=21.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 280 -130 0 0 {name=l10 lab=src}
 C {lab_pin.sym} 280 -70 0 0 {name=l11 lab=vss}
-T {degeneration, 75 sq, about 20 kohm:
-sets Kv near 350 MHz/V at lock} 310 -110 0 0 0.2 0.2 {}
+T {degeneration, 21 sq, about 5.5 kohm:
+with the input's own 1/gm, Kv of 400 to
+520 MHz/V at lock over corners and readings} 310 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -380 0 0 {name=MPD l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 -380 0 0 {name=l12 lab=ioff}
 C {lab_pin.sym} 280 -350 0 0 {name=l13 lab=ioff}

@@ -87,8 +87,8 @@ set mpdummy [mos pmos 4 1 top]
 set mndummy [mos nmos 2 1 bottom]
 set mpl [mos pmos 0.6 0.13 top]
 set mnl [mos nmos 0.3 0.13 bottom]
-set min [mos nmos 3 1 bottom]
-set rs [generate rppd w 1 l 15 nx 5 guard 0 bar 0 vias 0]
+set min [mos nmos 1.5 3.5 bottom]
+set rs [generate rppd w 1 l 7 nx 3 guard 0 bar 0 vias 0]
 
 # Rails with their taps, from x1 to x2
 proc vddrail {x1 x2 rail tap} {
@@ -175,10 +175,12 @@ terminal vss metal1 -1.0 [lindex $vssrail 0] 1.0 [lindex $vssrail 1]
 
 # Bias section, left of the first slice: mirror pair in the pmos row,
 # diode in the nmos row, MIN and the degeneration resistor further left
-set xmin -8.4
+set xmin -9.65
 set ymin 9.5
-set xrs -13.3
+set xrs -14.4
 set yrs 5.7
+set xdrain [expr {$xmin + 1.94}]
+set xsource [expr {$xmin - 1.94}]
 load vcobias -silent
 place $mps -4.0 $ymps
 place $mps -2.0 $ymps
@@ -188,7 +190,7 @@ place $rs $xrs $yrs
 shape nwell -7.15 $nwbottom -1.0 $nwtop
 vddrail -7.0 -1.0 $vddrail $ntap
 vssrail -9.1 -1.0 {-9.55 -1.0}
-shape metal1 [expr {$xmin + 0.56}] [lindex $ioffline 0] -1.0 [lindex $ioffline 1]
+shape metal1 [expr {$xdrain - 0.13}] [lindex $ioffline 0] -1.0 [lindex $ioffline 1]
 shape metal1 -5.0 [lindex $vbnline 0] -1.0 [lindex $vbnline 1]
 foreach x {-4.0 -2.0} {
     column [expr {$x + 0.69}] 13.30 [lindex $vddrail 0]
@@ -203,18 +205,18 @@ cut via1 -2.69 3.14
 shape metal2 -2.79 3.14 -2.59 9.60
 
 # MIN drain on the ioff line, source up to the resistor
-set ytop [expr {$yrs + 7.70}]
-set ybottom [expr {$yrs - 7.86}]
-column [expr {$xmin - 0.69}] [expr {$ymin + 1.43}] [expr {$ytop + 0.16}]
-shape metal1 -9.86 $ytop [expr {$xmin - 0.56}] [expr {$ytop + 0.16}]
-shape metal1 [expr {$xmin - 0.15}] 7.20 [expr {$xmin + 0.15}] 7.86
+set ytop [expr {$yrs + 3.70}]
+set ybottom [expr {$yrs - 3.86}]
+column $xsource $ytop [expr {$ymin + 0.5}]
+shape metal1 [expr {$xrs + 1.96}] $ytop [expr {$xsource + 0.13}] [expr {$ytop + 0.16}]
+shape metal1 [expr {$xmin - 0.15}] 7.20 [expr {$xmin + 0.15}] 8.61
 
 # Resistor segments in series, alternately joined at the bottom and top
-foreach {left right y} [list 1 2 $ytop 2 3 $ybottom 3 4 $ytop 4 5 $ybottom] {
-    set x1 [expr {$xrs + ($left - 3) * 1.48 + 0.48}]
+foreach {left right y} [list 1 2 $ytop 2 3 $ybottom] {
+    set x1 [expr {$xrs + ($left - 2) * 1.48 + 0.48}]
     shape metal1 $x1 $y [expr {$x1 + 0.52}] [expr {$y + 0.16}]
 }
-set xseg1 [expr {$xrs - 2.96}]
+set xseg1 [expr {$xrs - 1.48}]
 shape metal1 [expr {$xseg1 - 0.15}] -2.75 [expr {$xseg1 + 0.15}] $ybottom
 shape metal1 [expr {$xseg1 - 0.15}] -2.75 -9.25 -2.45
 shape metal1 -9.55 -2.75 -9.25 0.0
@@ -284,7 +286,7 @@ foreach {x1 y1 x2 y2} [list $gx1 $gy1 $gx2 [expr {$gy1 + 0.3}] \
     shape metal1 $x1 $y1 $x2 $y2
     shape psc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
 }
-shape metal1 $gx1 -2.75 -16.41 -2.45
+shape metal1 $gx1 -2.75 [expr {$xseg1 - 0.15}] -2.45
 
 # Ports leave the ring on metal2 and metal3
 set xout [expr {4 * $pitch + $xload - 0.255}]
@@ -292,11 +294,11 @@ cut via2 $xout $ylpmos
 shape metal3 $xout -1.80 12.6 -1.50
 cut via1 $xmin 7.35
 shape metal2 [expr {$gx1 - 0.5}] 7.20 $xmin 7.50
-cut via1 [expr {$xmin + 0.69}] 9.15
-shape metal2 [expr {$xmin + 0.59}] 9.15 [expr {$xmin + 0.79}] [expr {$gy2 + 0.5}]
+cut via1 $xdrain 9.15
+shape metal2 [expr {$xdrain - 0.1}] 9.15 [expr {$xdrain + 0.1}] [expr {$gy2 + 0.5}]
 
 terminal vctrl metal2 [expr {$gx1 - 0.5}] 7.20 [expr {$gx1 - 0.1}] 7.50
-terminal ioff metal2 [expr {$xmin + 0.59}] [expr {$gy2 + 0.1}] [expr {$xmin + 0.79}] [expr {$gy2 + 0.5}]
+terminal ioff metal2 [expr {$xdrain - 0.1}] [expr {$gy2 + 0.1}] [expr {$xdrain + 0.1}] [expr {$gy2 + 0.5}]
 terminal out metal3 12.2 -1.80 12.6 -1.50
 terminal vdd metal1 -7.0 [lindex $vddrail 0] 11.2 [lindex $vddrail 1]
 terminal vss metal1 $gx1 $gy1 $gx2 [expr {$gy1 + 0.3}]
