@@ -326,3 +326,49 @@ The vddh sequencing runs stopped early
 The first runs of lock_vddhup and lock_vddhdown at ff_1p32V_85C used ngspice's default reltol
 and stopped with "timestep too small" at 1.65 us and 0.67 us, during acquisition. They now use
 reltol = 1e-4 as the lock bench does, and ran to their end.
+
+Lock point too wide for the window in both readings
+---------------------------------------------------
+
+With MIN at 3u/1u and 75 squares of RS, the lock point of the extracted core ran from 0.322 V
+(ff, 1.08 V, 85 C, pre_layout=0) to 0.721 V (ss, 1.08 V, -40 C, pre_layout=1), a span of
+0.40 V against the 0.45 V between 0.35 and 0.8 V, before any mismatch. These and the figures
+of the next three sections come from plain ngspice decks on the extracted vco and outbuf of
+commit 39c95ba, run on 2026-12-24: the ring current needed for 200 MHz was found with the bias
+input replaced by a current sink at each corner and reading (11.4 to 19.8 uA), and each bias
+candidate was then swept at DC against that table. The same method read the old lock points
+within 5 mV of the transient search. The Vgs of MIN moved 0.17 V between ss at -40 C and ff at
+85 C, and the kit's reading needs about 34% more ring current than the signed-off one.
+
+Fixed capacitance on the ring nodes
+-----------------------------------
+
+About 5 fF of cap_cmim on each ring node cut the kit's reading from 34 to 26% more ring
+current, but the needed current rose by 40 to 80% and the cap_cmim corners (wcs at ss, bcs at
+ff) moved the ss and ff ends apart. The span between the ss end in the kit's reading and the
+ff, 1.08 V end in the signed-off one grew from 0.21 to 0.24 V at equal Kv, so the capacitors
+were not drawn.
+
+Offset currents that follow the input's Vgs
+-------------------------------------------
+
+Three bias loops subtracted a copy of the input, a replica NMOS with its own degeneration, from
+the offset so that the Vth of the two cancels. With the replica gate on an rppd-referenced
+voltage (a copy of the offset current into rppd) the span fell only to 0.33 V, since that
+voltage moves with the rppd corner (wcs at ss, bcs at ff) and pushes the two ends apart. With
+the gate on the PMOS diode node the span reached 0.26 to 0.29 V, but the loop then has a second
+stable state: with vctrl at 0 V and the diode node near vdd, the replica's copy holds that
+node up and the ring gets no current, so a power-up could stop the ring. A degenerated PMOS
+from vdd with its gate on vss, the simplest current that falls at ss and rises at ff, added
+the supply's slope (the ring needs 34% more current at 1.32 V than at 1.08 V at ff) and left the
+span at 0.32 V or more. None was taken into the design.
+
+The input in strong inversion
+-----------------------------
+
+A narrow, long MIN runs near the bias where its Vgs hardly moves with temperature, and with a
+small RS the input's own 1/gm sets most of Kv, which then varies less over corners. MIN at
+1.5u/3.5u with 21 squares of RS and the offset leg unchanged gives, on the same decks, lock
+points of 0.442 to 0.703 V over the four corners and both readings (a span of 0.26 V) and Kv
+of about 420 to 520 MHz/V, where the old input gave 0.40 V and 290 to 510 MHz/V. f0 at tt stays
+at 113 MHz. Only the input and its resistor changed, so the drawing of the bias kept its rows.
