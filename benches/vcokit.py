@@ -54,8 +54,11 @@ def deck_text(header, netlist):
     with open(os.path.join(ROOT, "benches", "vco.sp")) as handle:
         body = handle.read().split("\n", 1)[1]
     body = body.replace("$ROOT", ROOT)
+
+    # 1 Tohm from every node to ground: at ss, -40 C the kit's reading stopped with
+    # "timestep too small" at the rst_n release without it; it carries under 2 pA
     return (f"nostarve vco tuning curve, extracted core in the kit's reading\n"
-            f".include {header}\n.include {netlist}\n{body}")
+            f".include {header}\n.include {netlist}\n.option rshunt=1e12\n{body}")
 
 
 def run(directory, deck):

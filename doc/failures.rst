@@ -372,3 +372,14 @@ small RS the input's own 1/gm sets most of Kv, which then varies less over corne
 points of 0.442 to 0.703 V over the four corners and both readings (a span of 0.26 V) and Kv
 of about 420 to 520 MHz/V, where the old input gave 0.40 V and 290 to 510 MHz/V. f0 at tt stays
 at 113 MHz. Only the input and its resistor changed, so the drawing of the bias kept its rows.
+
+The kit's reading stopped at the reset release at ss
+----------------------------------------------------
+
+The first run of the vcokit bench at ss, 1.08 V, -40 C (signoff sim on 2026-12-24) lost the
+points at 0.3 and 0.8 V of its coarse sweep and then hung in the first fine step. Each of those
+transients had stopped with "timestep too small" on the supply at 2.1 ns, the end of the rst_n
+edge, with the extracted core at pre_layout=1. The earlier record of this reading at ss was cut
+short the same way. The bench now adds 1 Tohm from every node to ground (.option rshunt=1e12,
+as the pump benches do), and the same point then ran to 235.8 MHz at 0.8 V; a 1 ns rst_n edge
+ran it too, to the same frequency.
