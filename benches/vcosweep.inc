@@ -26,11 +26,12 @@ while k < nc
   alterparam vc=$&vnow
   reset
 
-  * The first point is long enough for nine edges of a ring near 90 MHz, the
-  * slowest seen at 0 V. The ring only speeds up with vctrl, so each later point
-  * runs for eleven periods of the one before, after the settling time.
+  * The first point is long enough for nine edges of a ring near 50 MHz; the
+  * slowest seen at 0 V is 67 MHz (ff, 1.32 V, 85 C, in the kit's reading). The
+  * ring only speeds up with vctrl, so each later point runs for eleven periods
+  * of the one before, after the settling time.
   if k = 0
-    let tstop = 140e-9
+    let tstop = 200e-9
   else
     let tstop = settle + 11 / flist[k - 1] + 5e-9
   end

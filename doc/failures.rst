@@ -383,3 +383,12 @@ edge, with the extracted core at pre_layout=1. The earlier record of this readin
 short the same way. The bench now adds 1 Tohm from every node to ground (.option rshunt=1e12,
 as the pump benches do), and the same point then ran to 235.8 MHz at 0.8 V; a 1 ns rst_n edge
 ran it too, to the same frequency.
+
+The vco sweep's first point was too short for the kit's reading at ff
+--------------------------------------------------------------------
+
+At ff, 1.32 V, 85 C in the kit's reading the ring runs at about 67 MHz with vctrl at 0 V, so
+the first point of the sweep (140 ns) held fewer than nine clkout edges after its 20 ns of
+settling, its measure failed and every later point's run length followed from it (vcokit,
+signoff sim on 2026-12-24, which then failed as it should). The first point now runs for
+200 ns, enough for a ring near 50 MHz.
