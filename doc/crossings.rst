@@ -160,3 +160,188 @@ read vctrl_200_v of 0.571 V (tt), about 0.73 V
 (ss, 1.08 V, -40 C, read from the sweep since the run was stopped before its fine steps), 0.586 V
 (ff, 1.32 V, 85 C) and 0.459 V (ff, 1.08 V, 85 C). Both readings keep the lock point inside
 0.3 to 0.8 V at every corner.
+
+Lock point in both readings
+---------------------------
+
+The VCO input of commit 5380b3c (MIN at 1.5u/3.5u in strong inversion, 21 squares of RS, the
+offset leg unchanged) was run in both parasitic readings on 2026-12-24: the signed-off one
+(pre_layout=0, as signoff writes it) and the kit's (the same extracted netlists with
+pre_layout=1 on every MOS). The bench figures come from ``signoff sim`` of the vco bench at
+commit c0c56b9 and of the vcokit bench at commit 461c980, which differ from the design commit
+only in benches. Both sweeps are the same, so the two readings differ only in the MOS models'
+overlap and gate charge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reading
+     - vctrl_200_v (V)
+     - kv_mhz_per_v
+     - f0_mhz
+     - fmax_mhz
+   * - tt, 1.2 V, 27 C
+     - signed-off
+     - 0.510
+     - 512
+     - 113.0
+     - 532
+   * - tt, 1.2 V, 27 C
+     - kit's
+     - 0.632
+     - 460
+     - 85.1
+     - 390
+   * - ss, 1.08 V, -40 C
+     - signed-off
+     - 0.586
+     - 497
+     - 112.6
+     - 375
+   * - ss, 1.08 V, -40 C
+     - kit's
+     - 0.705
+     - 415
+     - 86.1
+     - 287
+   * - ff, 1.32 V, 85 C
+     - signed-off
+     - 0.567
+     - 495
+     - 88.3
+     - 599
+   * - ff, 1.32 V, 85 C
+     - kit's
+     - 0.697
+     - 438
+     - 66.7
+     - 421
+   * - ff, 1.08 V, 85 C, vddh 3.6
+     - signed-off
+     - 0.444
+     - 477
+     - 118.0
+     - 494
+   * - ff, 1.08 V, 85 C, vddh 3.6
+     - kit's
+     - 0.579
+     - 433
+     - 88.6
+     - 354
+
+The lock point now lies between 0.444 and 0.705 V over the four corners and both readings, a
+span of 0.26 V (0.40 V with the old input, 0.322 to 0.724 V). The first divider divides by
+exactly 2 at fmax in the signed-off reading at every corner (div2_ratio 0.9998 to 1.0001), and
+the core takes 222.7 uW at tt (core_power_uw, 222.0 uW with the old input).
+
+Mismatch of the lock point
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Thirty mismatch samples (fixed seeds 1 to 30, the kit's mismatch libraries of MOS, rppd and
+cap_cmim) were run at each corner and reading in plain ngspice decks on the extracted vco and
+outbuf of the vcokit run at tt, with the offset leg's devices (MD1, MR1, R1, C3, MO1, MR4) from
+the chargepump schematic on an ideal 10 uA iref, vctrl from an ideal source and 200 fF on
+clkout. Each sample's lock point is interpolated between two runs 40 mV apart around the
+nominal one. The nominal points of these decks agree with the benches within 2 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reading
+     - Mean (V)
+     - Sigma (mV)
+     - Mean - 3 sigma (V)
+     - Mean + 3 sigma (V)
+   * - tt, 1.2 V, 27 C
+     - signed-off
+     - 0.511
+     - 12.2
+     - 0.474
+     - 0.547
+   * - tt, 1.2 V, 27 C
+     - kit's
+     - 0.633
+     - 10.3
+     - 0.602
+     - 0.664
+   * - ss, 1.08 V, -40 C
+     - signed-off
+     - 0.588
+     - 11.9
+     - 0.552
+     - 0.624
+   * - ss, 1.08 V, -40 C
+     - kit's
+     - 0.706
+     - 10.9
+     - 0.673
+     - 0.739
+   * - ff, 1.32 V, 85 C
+     - signed-off
+     - 0.566
+     - 10.2
+     - 0.535
+     - 0.597
+   * - ff, 1.32 V, 85 C
+     - kit's
+     - 0.696
+     - 9.2
+     - 0.669
+     - 0.724
+   * - ff, 1.08 V, 85 C, vddh 3.6
+     - signed-off
+     - 0.444
+     - 12.6
+     - 0.407
+     - 0.482
+   * - ff, 1.08 V, 85 C, vddh 3.6
+     - kit's
+     - 0.579
+     - 10.3
+     - 0.549
+     - 0.610
+
+At 3 sigma the lock point stays between 0.407 and 0.739 V, 57 mV above the 0.35 V floor and
+61 mV below 0.8 V. At ff, 1.08 V, 85 C with vddh at 3.6 V the hv gate then carries at most
+3.19 V in lock.
+
+Loop margin in the kit's reading
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/loopcalc.py gives the margin from each corner's Kv of the vcokit run above and the
+pump's least and greatest Icp of the clean-clone CI run of commit 584b79f, with R1 and R2
+(rppd) and C2 and C3 (cap_cmim) each at 0.9, 1.0 and 1.1 of their value and C1 at 60 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kv (MHz/V)
+     - Margin, nominal passives (deg)
+     - Crossover (MHz)
+     - Worst margin over the passives (deg)
+   * - tt, 1.2 V, 27 C
+     - 460
+     - 51.4
+     - 1.70
+     - 49.9
+   * - ss, 1.08 V, -40 C
+     - 415
+     - 51.8
+     - 1.50
+     - 49.7
+   * - ff, 1.32 V, 85 C
+     - 438
+     - 51.5
+     - 1.68
+     - 49.9
+   * - ff, 1.08 V, 85 C, vddh 3.6
+     - 433
+     - 51.6
+     - 1.63
+     - 49.9
+
+In the signed-off reading the same calculation reads 49.1 to 49.9 deg at worst (Kv 477 to
+512 MHz/V).
