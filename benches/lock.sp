@@ -2,8 +2,10 @@ nostarve lock: whole PLL from 0 V control, lock detector in the loop
 .include lockloop.inc
 
 .param vddh_ripple_mv=0.5 ripple_hz=3meg
-* trapezoidal at reltol 1e-4 reads ring periods as gear does, in three quarters of the time
-.option method=trap reltol=1e-4
+* trapezoidal at reltol 1e-4 reads ring periods as gear does, in three quarters of the time.
+* 1 Tohm from every node to ground: without it the run at tt stopped at 1.74 us with
+* "timestep too small"; it carries under 2 pA
+.option method=trap reltol=1e-4 rshunt=1e12
 
 * capacitor rail, present from the start, with its allowed ripple
 vhv vddh 0 dc {vddh} sin({vddh} {vddh_ripple_mv*0.5e-3} {ripple_hz} 200n)

@@ -392,3 +392,12 @@ the first point of the sweep (140 ns) held fewer than nine clkout edges after it
 settling, its measure failed and every later point's run length followed from it (vcokit,
 signoff sim on 2026-12-24, which then failed as it should). The first point now runs for
 200 ns, enough for a ring near 50 MHz.
+
+Lock bench stopped at tt with the new input
+-------------------------------------------
+
+With MIN at 1.5u/3.5u the lock bench at tt, 1.2 V, 27 C (signoff sim on 2026-12-24, signed-off
+reading) stopped at 1.74 us, during acquisition, with "timestep too small" and no cause named.
+A copy of the same deck with .option rshunt=1e12 ran past that point to 1.9 us in 242 s. The
+lock bench now carries the same 1 Tohm shunts as the pump benches, which load each node with
+under 2 pA.
