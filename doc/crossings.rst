@@ -345,3 +345,48 @@ pump's least and greatest Icp of the clean-clone CI run of commit 584b79f, with 
 
 In the signed-off reading the same calculation reads 49.1 to 49.9 deg at worst (Kv 477 to
 512 MHz/V).
+
+Pump, pfd and lock at ss in the kit's reading
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A scratch configuration outside the tree named copies of the extracted vco, outbuf and dff of
+the vcokit run at tt with pre_layout=1 on every MOS (38, 11 and 28 settings), and the pfd,
+chargepump and loop filter schematics, with the ss, 1.08 V, -40 C corner and its wcs passives
+(signoff sim, 2026-12-24, design of commit 5380b3c).
+
+pumppfd with 30 mismatch samples read spe_ps from -18.3 to 84.2 ps, a mean of 40.0 ps and a
+sigma of 28.7 ps, so mean plus 3 sigma is 126.3 ps against the 100 ps limit. The pump's own
+mismatch at ss sets this, as in the signed-off reading's case of the design review. The
+reset window was 849 to 918 ps and the lock point of the bench's search 0.679 to 0.731 V (mean
+0.708 V, sigma 12.5 mV). The bench's search runs its first guess at 0.35 V, where the ring
+runs below 100 MHz in this reading, so its 70 ns runs held too few clkout edges and 25 of 30
+samples of a first attempt gave no value. The copy of the search that made the figures above
+ran for 90 ns and was otherwise unchanged.
+
+One lock run from 0 V at the same corner and reading printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - lock_us
+     - spe_ps
+     - ripple_mv
+     - period_dev_ps
+     - slips
+     - power_uw
+     - hv_vgs_v
+     - vctrl in lock (V)
+     - cpu_s
+   * - 3.14
+     - 46.4
+     - 0.897
+     - 11.2
+     - 25
+     - 386.4
+     - 2.30
+     - 0.705
+     - 830.5
+
+The start-up bench in the signed-off reading read first_fb_ns of 280 at ss, 1.08 V, -40 C and
+187 at ff, 1.08 V, 85 C with vddh 3.6 V, where the hv gate carries the whole 3.6 V for the
+first 1225 ns (hv_over_3p3_ns), until vc1 rises.
