@@ -390,3 +390,50 @@ One lock run from 0 V at the same corner and reading printed:
 The start-up bench in the signed-off reading read first_fb_ns of 280 at ss, 1.08 V, -40 C and
 187 at ff, 1.08 V, 85 C with vddh 3.6 V, where the hv gate carries the whole 3.6 V for the
 first 1225 ns (hv_over_3p3_ns), until vc1 rises.
+
+The lock bench in the signed-off reading, with the 1 Tohm shunts of commit 9457fa4 and the
+design of commit 5380b3c (signoff sim, 2026-12-24, no mismatch), read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - lock_us
+     - spe_ps
+     - ripple_mv
+     - period_dev_ps
+     - power_uw
+     - hv_vgs_v
+     - vctrl in lock (V)
+   * - tt, 1.2 V, 27 C
+     - 2.59
+     - 22.4
+     - 0.770
+     - 14.2
+     - 403.4
+     - 2.79
+     - 0.509
+   * - ss, 1.08 V, -40 C
+     - 2.94
+     - 28.8
+     - 0.836
+     - 14.3
+     - 361.9
+     - 2.41
+     - 0.586
+   * - ff, 1.32 V, 85 C
+     - 2.55
+     - 0.7
+     - 0.866
+     - 11.4
+     - 478.7
+     - 3.04
+     - 0.567
+   * - ff, 1.08 V, 85 C, vddh 3.6
+     - 2.31
+     - 2.1
+     - 0.876
+     - 11.8
+     - 365.8
+     - 3.16
+     - 0.443
