@@ -428,7 +428,7 @@ design of commit 5380b3c (signoff sim, 2026-12-24, no mismatch), read:
      - 11.4
      - 478.7
      - 3.04
-     - 0.567
+     - 0.565
    * - ff, 1.08 V, 85 C, vddh 3.6
      - 2.31
      - 2.1
