@@ -344,7 +344,9 @@ pump's least and greatest Icp of the clean-clone CI run of commit 584b79f, with 
      - 49.9
 
 In the signed-off reading the same calculation reads 49.1 to 49.9 deg at worst (Kv 477 to
-512 MHz/V).
+512 MHz/V). The model bench at commit 9457fa4 (signoff sim, with each corner's own passives)
+read phase_margin_deg of 50.8 at tt, 49.8 at ss, 1.08 V, -40 C and 52.0 at ff, 1.08 V, 85 C,
+and lock_err_pct of 1.54, 2.70 and 1.73; it was not run at ff, 1.32 V, 85 C.
 
 Pump, pfd and lock at ss in the kit's reading
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
