@@ -345,8 +345,12 @@ pump's least and greatest Icp of the clean-clone CI run of commit 584b79f, with 
 
 In the signed-off reading the same calculation reads 49.1 to 49.9 deg at worst (Kv 477 to
 512 MHz/V). The model bench at commit 9457fa4 (signoff sim, with each corner's own passives)
-read phase_margin_deg of 50.8 at tt, 49.8 at ss, 1.08 V, -40 C and 52.0 at ff, 1.08 V, 85 C,
-and lock_err_pct of 1.54, 2.70 and 1.73; it was not run at ff, 1.32 V, 85 C.
+read phase_margin_deg of 50.8 at tt, 49.8 at ss, 1.08 V, -40 C, 51.9 at ff, 1.32 V, 85 C and
+52.0 at ff, 1.08 V, 85 C, and lock_err_pct of 1.54, 2.70, 1.56 and 1.73.
+
+At the same commit the pump benches without mismatch (signoff sim) read pumppfd's spe_ps of
+1.4 to 29.6 ps at the four corners, at lock points of 0.442 to 0.586 V found by its own search,
+pumptail's tail_mismatch_fc of -0.093 to 0.263 fC, and droop_mv of at most 0.0003 mV.
 
 Pump, pfd and lock at ss in the kit's reading
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
