@@ -92,7 +92,8 @@ let half = vsup / 2
 * without a run. After the kick at 2 ns the bias lines take until about 20 ns to
 * reach their running values (longest at ff), so a period that starts after 21 ns
 * reads within 0.1% of the settled ring. The first run only places the second near
-* 200 MHz, so it reads the period after 12 ns, up to 2% short at ff. Its guess for
+* 200 MHz, so it reads the period after 12 ns, up to 2% short at ff, and runs long
+* enough for a ring down to about 60 MHz, as in the kit's reading at ss. Its guess for
 * the gain lies inside the corners' 400 to 510 MHz/V. The search runs at reltol
 * 1e-3, which reads the ring 0.3% slower than 1e-4, about 1 mV on the lock point,
 * and keeps the 80 ps step cap, without which the periods scattered by 1%.
@@ -102,7 +103,7 @@ let frun = vector(3) * 0
 let vrun[0] = 0.5
 let kvguess = 420e6
 let settle = 12e-9
-let tstop = 28e-9
+let tstop = 45e-9
 let k = 0
 while k < 3
   let vnow = vrun[k]

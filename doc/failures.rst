@@ -469,3 +469,12 @@ reading) stopped at 1.74 us, during acquisition, with "timestep too small" and n
 A copy of the same deck with .option rshunt=1e12 ran past that point to 1.9 us in 242 s. The
 lock bench now carries the same 1 Tohm shunts as the pump benches, which load each node with
 under 2 pA.
+
+pumppfd's first search run too short for the kit's reading
+----------------------------------------------------------
+
+Run in the kit's reading at ss, 1.08 V, -40 C (a scratch configuration with pre_layout=1 on the
+extracted vco, outbuf and dff, 30 samples, 2026-12-24), one sample of pumppfd gave no value:
+the ring runs near 117 MHz at the search's first point of 0.5 V there, and the first run, which
+ended at 28 ns, held only one clkout rise after its 12 ns settling time. The first run now ends
+at 45 ns, long enough for a ring down to about 60 MHz, and all 30 samples then gave a value.
