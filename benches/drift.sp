@@ -55,38 +55,54 @@ while k < npts
 end
 
 * The drift stops where the net current crosses zero going down: below it the
-* leakage pushes the control up, above it pulls it down. The time to reach it
-* from 0.35 V, the lowest lock point that the design allows, is summed step by
-* step as C dV / I.
+* current pushes the control up, above it pulls it down. Every lock point lies
+* within 0.35 to 0.8 V, so the time to settle from either end of that range,
+* summed step by step as C dV / I, bounds the time from any lock point.
 let veq = -1
-let k = 1
-while k < npts
-  if veq < 0
-    if vnode[k] > 0.35
-      if inet[k - 1] > 0
-        if inet[k] <= 0
-          let veq = vnode[k - 1] + 0.01 * inet[k - 1] / (inet[k - 1] - inet[k])
-        end
-      end
+let neq = 0
+let k = 11
+while k < npts - 5
+  if inet[k - 1] > 0
+    if inet[k] <= 0
+      let veq = vnode[k - 1] + 0.01 * inet[k - 1] / (inet[k - 1] - inet[k])
+      let neq = neq + 1
     end
   end
   let k = k + 1
 end
-if veq < 0
-  echo "error: the net current does not cross zero above 0.35 V"
+if neq <> 1
+  echo "error: the net current crosses zero going down $&neq times between 0.1 V and vdd"
   quit 1
 end
-let tsum = 0
+
+let tlow = 0
 let k = 35
 while vnode[k] < veq - 0.01
-  let tsum = tsum + cflt * 0.01 / inet[k]
+  let tlow = tlow + cflt * 0.01 / inet[k]
   let k = k + 1
 end
+while vnode[k] > veq + 0.01
+  let tlow = tlow - cflt * 0.01 / inet[k]
+  let k = k - 1
+end
+let thigh = 0
+let k = 80
+while vnode[k] > veq + 0.01
+  let thigh = thigh - cflt * 0.01 / inet[k]
+  let k = k - 1
+end
+while vnode[k] < veq - 0.01
+  let thigh = thigh + cflt * 0.01 / inet[k]
+  let k = k + 1
+end
+
 let veq_v = veq
-let t_to_veq_s = tsum
+let t_from_0p35v_s = tlow
+let t_from_0p8v_s = thigh
 let c_filter_pf = cflt * 1e12
 let drift_0p35v_mv_per_ms = inet[35] / cflt
 let drift_0p55v_mv_per_ms = inet[55] / cflt
-print veq_v t_to_veq_s c_filter_pf drift_0p35v_mv_per_ms drift_0p55v_mv_per_ms
+let drift_0p8v_mv_per_ms = inet[80] / cflt
+print veq_v t_from_0p35v_s t_from_0p8v_s c_filter_pf drift_0p35v_mv_per_ms drift_0p55v_mv_per_ms drift_0p8v_mv_per_ms
 .endc
 .end

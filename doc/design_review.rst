@@ -315,3 +315,88 @@ circuit at the loop's own lock point. The planted fault tests/faults/thin_oxide_
 draws C1 from sg13_lv_pmos, which puts the 3.0 to 3.6 V rail across a thin gate oxide. On a copy
 with the patch applied, signoff sim of the same bench read 25 uA at tt and 108 uA at ff, 1.32 V,
 85 C, which is 163 and 708 mV/us.
+
+Review of the finished design
+-----------------------------
+
+A reader outside the work took the design with every row met at the four CI corners and found
+that it held only in the reading that signoff uses and without mismatch away from tt. The cases
+below and the fixes that followed were run on plain ngspice copies of CI decks and then with
+``signoff sim``. The two cases on the programmable divider and the fractional-N mode (M6 to M8)
+belong to those modes and will come with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Static phase error under mismatch was sampled at tt only. At ss_1p08V_m40C, 30 fixed
+       seeds of pumppfd read 103.6 ps at 3 sigma (samples -45.9 to 62.1 ps), since the reset
+       window of 849 to 918 ps multiplied the pump's up and down mismatch.
+     - high
+     - The pfd's reset delay is an always-on PMOS charging a cap_cmim, whose current moves less
+       over the corners than the old rppd and cap_cmim delay behind slow gates (window 386 to
+       686 ps against 440 to 918 ps), and every pfd gate is twice as wide. Larger sink mirror
+       devices were tried and slowed the down side (doc/failures.rst).
+     - Row static_phase_error_mismatch_corners (30 samples, 3 sigma) at ss_1p08V_m40C,
+       ff_1p32V_85C and ff_1p08V_85C, beside the locked row at tt. signoff sim of pumppfd on
+       the working tree of commit 4579f62 (2026-12-24) read -24.1 to 56.6 ps (tt), -42.2 to
+       75.6 ps (ss), -42.8 to 18.6 ps (ff, 1.32 V) and -49.6 to 34.1 ps (ff, 1.08 V).
+       pumppfd takes about 20 CPU seconds a sample, where it took 70.
+   * - M2
+     - signoff writes pre_layout=0 on every extracted MOS and Magic does not put the removed
+       overlap and gate capacitance back, so the extracted ring reads about 29% fast. With
+       pre_layout=1 the lock point at ss was 0.724 V (0.818 V at 3 sigma) and pumppfd about
+       163 ps at 3 sigma.
+     - high
+     - The design holds in both readings (M9 below). The reading stays an open tool item.
+     - Row vco_range_kit_reading on the vcokit bench (the vco sweep on a pre_layout=1 copy of
+       the extracted netlist) at every corner; the 'tool:' item in signoff/pending. In that
+       reading at ss, 30 samples of pumppfd read -21.5 to 93.2 ps at 3 sigma and a lock point
+       of 0.676 to 0.737 V (signoff sim on a scratch configuration, design of commit ebd9303),
+       recorded in doc/crossings.rst with a lock run.
+   * - M3
+     - At ff, 1.08 V, 85 C the lock point was 0.326 V (0.279 V at 3 sigma), and CI ran that
+       corner with vddh 3.0 V, while vddh 3.6 V there would put 3.276 V across the hv gate in
+       lock.
+     - medium
+     - The corner ff_1p08V_85C runs with vddh 3.6 V, and the lock point moved up (M9).
+     - Row hv_gate_lock on the lock bench at every corner (3.16 V at ff_1p08V_85C in a
+       signoff sim of the lock bench on the design of commit 5380b3c). Row lock_point_mismatch
+       on pumppfd's lock point, 30 samples, 3 sigma within 0.35 to 0.8 V at ss_1p08V_m40C and
+       ff_1p08V_85C: 0.554 to 0.622 V and 0.409 to 0.483 V on the working tree of commit
+       4579f62.
+   * - M4
+     - A vddh ramp while ref is absent runs with the pump held off by ref_active, and the port
+       table allowed a ramp while the loop runs.
+     - medium
+     - The port table allows a vddh ramp only before vdd or while the lock flag is set, and the
+       README and datasheet say why.
+     - Port table of the README and the datasheet.
+   * - M5
+     - A filter on the capacitor rail would put its capacitor in series with C1 at loop
+       frequencies: with the 20 to 24 pF of cap_cmim that fits over the array, the phase margin
+       falls to about 20 deg.
+     - high
+     - The rail stays unfiltered inside the IP, and the port table keeps the 0.5 mV limit on
+       vddh ripple.
+     - Nothing to build. The lock bench applies the allowed ripple as a 3 MHz tone at every
+       corner.
+   * - M9
+     - Centring alone could not fit the lock point into the window: over supply, process,
+       temperature and both readings it spanned 0.326 to 0.724 V nominal and 0.279 to 0.818 V
+       at 3 sigma, against 0.35 to 0.8 V.
+     - medium
+     - MIN is 1.5u/3.5u, in strong inversion near the bias where its Vgs hardly moves with
+       temperature, with 21 squares of RS, so its own 1/gm sets most of Kv. The nominal lock
+       point now spans 0.444 to 0.705 V over the four corners and both readings, and 0.407 to
+       0.739 V at 3 sigma. Kv at lock is 477 to 512 MHz/V in the signed-off reading and 415 to
+       460 in the kit's.
+     - The rows of M3 and M2; the 30-sample decks in both readings and the margin in the kit's
+       reading (at least 49.7 deg with the passives at their corners, benches/loopcalc.py) in
+       doc/crossings.rst; the phase_margin row of the model bench at every corner.
