@@ -153,3 +153,78 @@ both ramps it keeps the lock flag with about 2 ns of fb lead or lag, inside
 the detector's window for lock loss, while the in-lock figures read as during the ramp after
 lock. The present detector sets the flag only with both edges in the same clkout period, so a
 loop that lost lock during such a ramp would set it again only once the ramp ends.
+
+Long reference loss
+-------------------
+
+While ref is absent the pump is held off, and the control node sees only the pump's held-off
+leakage, which pushes it up, and the gate current of the VCO input MIN, which pulls it down.
+Over seconds the control therefore drifts to the voltage where the two balance.
+benches/drift.sp (``make drift``) sweeps the held-off pump, the vco bias and the loop filter
+together at DC, finds that voltage and sums C dV / I from either end of the lock range. The
+figures below come from ``make drift`` on the tree of commit 80a16be (circuits of commit
+4579f62), 2026-12-24, and the crossings from the same bench on a scratch configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settles at (V)
+     - Drift at 0.35 V (mV/ms)
+     - Drift at 0.8 V (mV/ms)
+     - Time from 0.35 V (s)
+     - Time from 0.8 V (s)
+   * - tt_1p20V_27C
+     - 0.373
+     - +0.013
+     - -0.88
+     - 2.1
+     - 4.3
+   * - ss_1p08V_m40C
+     - 0.357
+     - +0.0008
+     - -0.17
+     - 0
+     - 29.0
+   * - ff_1p32V_85C
+     - 0.535
+     - +1.13
+     - -4.03
+     - 0.39
+     - 0.33
+   * - ff_1p08V_85C
+     - 0.485
+     - +0.76
+     - -5.53
+     - 0.40
+     - 0.40
+
+At the crossings the control settles at 0.392 V (ss, 1.32 V, -40 C), 0.706 V (ss, 1.08 V,
+85 C), 0.496 V (sf), 0.275 V (fs, 1.2 V, 27 C, reached in 3.3 s from 0.35 V), 0.521 V (ff MOS
+with wcs passives, 1.32 V, 85 C) and 0.357 V (ss MOS with bcs passives). So after a long loss
+the loop waits near its lock point, not at either rail, and relocks when ref returns.
+
+benches/lock_relock.sp starts the lock bench's circuit from the settled control in place of
+0 V. It was run once at ss_1p08V_m40C from 0.357 V, 0.23 V under the lock point there and the
+farthest that any CI corner settles from its lock point (``signoff sim`` on a scratch
+configuration listing the deck, --at vstart=0.357, 2026-12-24; the deck then also measured two
+clkout edges, since dropped, which change no other figure).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Lock flag and frequency within 0.5 % for good
+     - 1.98 us (2.94 us from 0 V at the same corner)
+   * - Lowest vc1
+     - 0.357 V
+   * - In lock (flag + 1 us to 5.5 us): spe, period deviation, ripple
+     - 19.0 ps, 13.8 ps, 0.831 mV
+   * - CPU
+     - 829 s
+
+At fs, 1.2 V, 27 C the settled control of 0.275 V lies under the 0.35 V floor of the lock
+range, so with vddh at 3.6 V a reference loss of more than about 3 s would leave 3.33 V across
+the hv gate, over the 3.3 V that the kit's process specification allows. It stands in
+signoff/pending.
