@@ -65,7 +65,9 @@ while k < 3
   let vnow = vrun[k]
   alterparam vc=$&vnow
   reset
-  tran 100p 70n 0 80p
+  * 50 ps step cap: at 80 ps the run at ff with wcs passives hung at the 30 ns ref edge.
+  * 100 ns holds five clkout rises after settling down to about 60 MHz
+  tran 100p 100n 0 50p
   meas tran ta when v(clkout)=$&vhalf rise=1 td=$&settle
   meas tran tb when v(clkout)=$&vhalf rise=5 td=$&settle
   let fnow = 4 / (tb - ta)

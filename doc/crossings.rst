@@ -2,164 +2,372 @@ Crossings
 =========
 
 CI holds every row at four corners: tt (1.2 V, 27 C), ss at 1.08 V and -40 C with wcs passives,
-ff at 1.32 V and 85 C with bcs passives, and ff at 1.08 V and 85 C with bcs passives, where the
-loop locks lowest. The specification's ranges allow more combinations, so each block's shortest
-bench was also run once at six crossings, outside CI, on the drawn core's extraction.
+ff at 1.32 V and 85 C with bcs passives, and ff at 1.08 V and 85 C with bcs passives and vddh at
+3.6 V, where the loop locks lowest. The specification's ranges allow more combinations, so each
+block's shortest bench also ran at six crossings, outside CI, on the drawn core's extraction and
+in both parasitic readings: the signed-off one (pre_layout=0 on every extracted MOS, as signoff
+writes it) and the kit's (the same extracted netlists with pre_layout=1 on every MOS).
 
-Every figure below comes from one run of ``signoff sim`` on a scratch configuration that holds
-the project's library and benches with the crossings as its corners, at commit 5e0cfcf of the
-design (the pump with matched turn-off and the 6.5 uA VCO offset), on 2026-12-23. The blocks
-were run together (pumpdc, pumppfd, droop and vco), and the lock bench ran separately at the
-crossings with the highest and the lowest vctrl_200_v. Mismatch was not simulated in these runs.
+Every figure below comes from ``signoff sim`` on two scratch configurations outside the tree,
+on 2026-12-24, with the design of commit 28da301 (the VCO input in strong inversion and the
+pfd's PMOS reset delay). One holds the project's library and benches with the crossings as its
+corners. The other names copies of the extracted vco, vcobias, outbuf and dff of the first with
+every pre_layout=0 changed to pre_layout=1 (38, 4, 11 and 28 settings), beside the pfd,
+chargepump and loop filter schematics. The droop bench ran after the two changes of
+doc/failures.rst that these runs called for (a 50 ps step cap and 100 ns search runs); the other
+benches ran as committed at 28da301. Mismatch was not simulated in these runs.
 
 Blocks
 ------
 
-.. list-table::
+The pump benches read the same in both readings to the last printed digit, since the pump and
+its loads are schematics. pumppfd and pumptail find their own lock point, which depends on the
+reading.
+
+.. list-table:: Pump DC (pumpdc, both readings)
    :header-rows: 1
 
    * - Crossing
      - leak_na
      - match_pct
-     - tail_mismatch_fc
-     - spe_ps
-     - t_rst_ps
-     - droop_mv (lock, 0.3 V)
+     - icp_min_ua
+     - icp_max_ua
+   * - ss, 1.32 V, -40 C, wcs, vddh 3.6
+     - 0.0007
+     - 1.35
+     - 36.5
+     - 37.2
+   * - ss, 1.08 V, 85 C, wcs, vddh 3.0
+     - 0.029
+     - 3.16
+     - 36.3
+     - 37.5
+   * - sf, 1.2 V, 27 C
+     - 0.007
+     - 1.61
+     - 37.0
+     - 37.8
+   * - fs, 1.2 V, 27 C
+     - 0.003
+     - 1.91
+     - 37.6
+     - 38.3
+   * - ff MOS, wcs passives, 1.32 V, 85 C, vddh 3.6
+     - 0.081
+     - 2.74
+     - 39.0
+     - 40.3
+   * - ss MOS, bcs passives, 1.08 V, -40 C, vddh 3.0
+     - 0.0004
+     - 2.05
+     - 35.5
+     - 36.2
+
+.. list-table:: Signed-off reading
+   :header-rows: 1
+
+   * - Crossing
      - vctrl_200_v
      - kv_mhz_per_v
      - f0_mhz
      - fmax_mhz
      - rise_ps
-   * - ss, 1.32 V, -40 C, wcs, vddh 3.6
-     - 0.0007
-     - 1.35
-     - +0.24
-     - 30.4
-     - 669
-     - below 0.002, below 0.002
-     - 0.557
-     - 445
-     - 104
-     - 437
-     - 84
-   * - ss, 1.08 V, 85 C, wcs, vddh 3.0
-     - 0.029
-     - 3.16
-     - -0.05
-     - 5.5
-     - 827
-     - below 0.002, below 0.002
-     - 0.443
-     - 369
-     - 126
-     - 326
-     - 136
+     - pumppfd vlock_v
+     - spe_ps
+     - t_rst_ps
+     - tail_mismatch_fc
+     - droop_mv (lock, 0.3 V)
+   * - ss, 1.32 V, -40 C
+     - 0.583
+     - 578
+     - 104.2
+     - 582
+     - 83
+     - 0.583
+     - 22.7
+     - 435
+     - +0.15
+     - 0.0001, 0
+   * - ss, 1.08 V, 85 C
+     - 0.541
+     - 371
+     - 126.1
+     - 346
+     - 137
+     - 0.541
+     - 11.4
+     - 754
+     - -0.32
+     - 0.0003, 0.0005
    * - sf, 1.2 V, 27 C
-     - 0.007
-     - 1.61
-     - +0.13
-     - 1.3
-     - 604
-     - below 0.002, below 0.002
-     - 0.463
-     - 492
-     - 110
-     - 463
-     - 81
+     - 0.538
+     - 508
+     - 109.8
+     - 538
+     - 82
+     - 0.539
+     - -2.4
+     - 486
+     - -0.01
+     - 0, 0.0001
    * - fs, 1.2 V, 27 C
-     - 0.003
-     - 1.91
-     - +0.29
-     - 27.3
-     - 570
-     - below 0.002, below 0.002
-     - 0.406
-     - 484
-     - 116
-     - 441
+     - 0.484
+     - 515
+     - 115.9
+     - 523
      - 97
-   * - ff MOS, wcs passives, 1.32 V, 85 C, vddh 3.6
-     - 0.081
-     - 2.74
-     - +0.02
-     - -3.2
-     - 580
-     - below 0.002, below 0.002
-     - 0.481
-     - 420
-     - 89
-     - 467
+     - 0.484
+     - 31.0
+     - 510
+     - +0.08
+     - 0.0003, 0
+   * - ff MOS, wcs passives
+     - 0.577
+     - 462
+     - 88.3
+     - 571
      - 67
-   * - ss MOS, bcs passives, 1.08 V, -40 C, vddh 3.0
-     - 0.0004
-     - 2.05
-     - +0.25
-     - 17.1
-     - 696
-     - below 0.002, below 0.002
-     - 0.536
-     - 452
-     - 113
-     - 331
-     - 125
+     - 0.577
+     - -12.9
+     - 397
+     - +0.08
+     - 0.0005, 0.0011
+   * - ss MOS, bcs passives
+     - 0.579
+     - 509
+     - 112.6
+     - 387
+     - 124
+     - 0.579
+     - 15.5
+     - 663
+     - +0.11
+     - 0.0001, 0
 
-Every row that these benches carry holds at every crossing: leak at most 20 nA, match within
-5%, tails within 1 fC, spe within 100 ps, vctrl_200_v within 0.3 to 0.8 V, and the first
-divider dividing by exactly 2 with vctrl at vdd (div2_ratio 0.9998 to 1). The droop bench reads
-its drift as the difference of two 50 ns averages of vctrl, and at every crossing that
-difference was at the simulator's resolution (0.0004 to 0.0012 mV, reltol 1e-4), so the droop is
-given as below 0.002 mV. The first vco run at ff MOS with wcs passives found no ninth clkout edge
-at 0 V within its 120 ns run (the ring runs at 89 MHz there), so the coarse sweep's points now
-run for 140 ns; the figures above come from the run after that change.
+.. list-table:: Kit's reading (vco figures from the vcokit bench)
+   :header-rows: 1
+
+   * - Crossing
+     - vctrl_200_v
+     - kv_mhz_per_v
+     - f0_mhz
+     - fmax_mhz
+     - pumppfd vlock_v
+     - spe_ps
+     - t_rst_ps
+     - tail_mismatch_fc
+     - droop_mv (lock, 0.3 V)
+   * - ss, 1.32 V, -40 C
+     - 0.691
+     - 490
+     - 79.2
+     - 433
+     - 0.692
+     - 29.0
+     - 438
+     - +0.23
+     - 0.0001, 0
+   * - ss, 1.08 V, 85 C
+     - 0.711
+     - 279
+     - 95.5
+     - 261
+     - 0.711
+     - 40.4
+     - 753
+     - -0.61
+     - 0, 0.0005
+   * - sf, 1.2 V, 27 C
+     - 0.661
+     - 469
+     - 82.4
+     - 391
+     - 0.663
+     - 6.6
+     - 489
+     - +0.03
+     - 0.0001, 0.0001
+   * - fs, 1.2 V, 27 C
+     - 0.605
+     - 468
+     - 87.8
+     - 385
+     - 0.606
+     - 39.8
+     - 514
+     - +0.16
+     - 0.0005, 0
+   * - ff MOS, wcs passives
+     - 0.713
+     - 421
+     - 66.7
+     - 403
+     - 0.712
+     - -0.8
+     - 396
+     - +0.14
+     - 0.0019, 0.0011
+   * - ss MOS, bcs passives
+     - 0.691
+     - 445
+     - 86.1
+     - 297
+     - 0.691
+     - 29.4
+     - 664
+     - -0.09
+     - 0.0001, 0
+
+Every row that these benches carry holds at every crossing in both readings: leak at most
+20 nA, match within 5%, Icp within 25 to 50 uA, tails within 1 fC, spe within 100 ps and
+vctrl_200_v within 0.3 to 0.8 V. The first divider divides by exactly 2 with vctrl at vdd in the
+signed-off reading (div2_ratio 0.9999 to 1.0001). The nominal lock point spans 0.484 to 0.583 V
+in the signed-off reading and 0.605 to 0.713 V in the kit's, so the crossings stay inside the
+0.444 to 0.705 V that the CI corners span, but for two in the kit's reading: ss at 1.08 V and
+85 C (0.711 V) and ff devices with wcs passives (0.713 V). With the 9 to 11 mV of sigma that 30
+mismatch samples gave at the CI corners in that reading (below), the higher one stays under
+0.75 V at 3 sigma.
+
+The droop bench reads its drift as the difference of two 50 ns averages of vctrl, and every
+figure above is at the simulator's resolution (reltol 1e-4). It finds its lock point by a
+shorter search than pumppfd's, which is why its vlock_v (not shown) can differ by up to 11 mV.
+
+The weak point is ss at 1.08 V and 85 C in the kit's reading. There the ring reaches only
+261 MHz at vctrl = vdd, Kv at the lock point falls to 279 MHz/V and the loop's crossover to
+about 1.1 MHz, so the lock run below is the slowest of all (3.82 us against 4 us).
 
 Lock
 ----
+
+The lock bench ran from 0 V at the crossings with the highest and the lowest lock point of each
+reading, at ss, 1.08 V, 85 C in the kit's reading for its low Kv, and at the CI corner ss,
+1.08 V, -40 C in the kit's reading, which signoff does not run.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
+     - Reading
      - lock_us
      - spe_ps
      - ripple_mv
      - period_dev_ps
      - power_uw
      - hv_vgs_v
+     - vctrl in lock (V)
      - cpu_s
-   * - ss, 1.32 V, -40 C (highest vctrl_200_v, 0.557 V)
-     - 2.71
-     - 24.7
-     - 0.759
-     - 16.0
-     - 449
-     - 3.04
-     - 904
-   * - fs, 1.2 V, 27 C (lowest vctrl_200_v, 0.406 V)
-     - 2.23
-     - 24.3
-     - 0.850
-     - 12.9
-     - 403
-     - 2.90
-     - 866
+   * - ss, 1.32 V, -40 C (highest, signed-off)
+     - signed-off
+     - 2.91
+     - 15.6
+     - 0.775
+     - 18.5
+     - 454.9
+     - 3.02
+     - 0.582
+     - 928
+   * - fs, 1.2 V, 27 C (lowest in both)
+     - signed-off
+     - 2.43
+     - 28.7
+     - 0.819
+     - 14.0
+     - 407.8
+     - 2.82
+     - 0.483
+     - 882
+   * - ff MOS, wcs passives (highest, kit's)
+     - kit's
+     - 3.03
+     - 0.7
+     - 0.724
+     - 10.2
+     - 537.2
+     - 2.89
+     - 0.710
+     - 874
+   * - fs, 1.2 V, 27 C
+     - kit's
+     - 2.75
+     - 37.0
+     - 0.739
+     - 11.7
+     - 435.5
+     - 2.70
+     - 0.604
+     - 842
+   * - ss, 1.08 V, 85 C
+     - kit's
+     - 3.82
+     - 42.9
+     - 0.785
+     - 10.7
+     - 386.9
+     - 2.29
+     - 0.710
+     - 709
+   * - ss, 1.08 V, -40 C (CI corner)
+     - kit's
+     - 3.14
+     - 35.7
+     - 0.790
+     - 11.6
+     - 389.8
+     - 2.30
+     - 0.705
+     - 751
 
-pumppfd's spe_ps agrees with the lock bench's within 6 ps at both crossings (30.4 against
-24.7 ps, and 27.3 against 24.3 ps). power_uw includes the detector's 150 uW allowance.
+Every in-lock row holds. power_uw includes the detector's 150 uW allowance and is a row at tt
+only; the 537.2 uW at ff devices, 1.32 V, 85 C is given for the datasheet's supply figures.
+pumppfd's spe_ps agrees with the lock bench's within 8 ps wherever both ran without mismatch.
 
-Gate capacitance after extraction
----------------------------------
+Loop margin at the crossings
+----------------------------
 
-signoff writes pre_layout=0 on every extracted MOS, which takes the gate overlap and fringe
-estimate out of the kit's model, and Magic's capacitance-only extraction does not put that
-capacitance back, so the extracted ring runs about 30% faster than the same layout with the
-estimate kept. To see that the lock range does not depend on which reading is right, the vco
-bench was run once on the extracted vco, outbuf and dff with every pre_layout=0 changed to
-pre_layout=1 (a scratch configuration naming those netlists, signoff sim at the four CI
-corners, on 2026-12-23, at commit 091a27a, whose core and offset leg are the ones above). It
-read vctrl_200_v of 0.571 V (tt), about 0.73 V
-(ss, 1.08 V, -40 C, read from the sweep since the run was stopped before its fine steps), 0.586 V
-(ff, 1.32 V, 85 C) and 0.459 V (ff, 1.08 V, 85 C). Both readings keep the lock point inside
-0.3 to 0.8 V at every corner.
+benches/loopcalc.py gives the margin from each crossing's Kv in each reading and the pump's
+least and greatest Icp above, with R1 and R2 (rppd) and C2 and C3 (cap_cmim) each at 0.9, 1.0
+and 1.1 of their value and C1 at 60 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Signed-off: margin, crossover
+     - Signed-off: worst over the passives
+     - Kit's: margin, crossover
+     - Kit's: worst over the passives
+   * - ss, 1.32 V, -40 C
+     - 49.9 deg, 2.05 MHz
+     - 47.7 deg
+     - 51.2 deg, 1.77 MHz
+     - 49.9 deg
+   * - ss, 1.08 V, 85 C
+     - 51.7 deg, 1.38 MHz
+     - 49.2 deg
+     - 50.3 deg, 1.08 MHz
+     - 47.0 deg
+   * - sf, 1.2 V, 27 C
+     - 50.9 deg, 1.85 MHz
+     - 49.3 deg
+     - 51.4 deg, 1.72 MHz
+     - 49.9 deg
+   * - fs, 1.2 V, 27 C
+     - 50.7 deg, 1.90 MHz
+     - 48.9 deg
+     - 51.3 deg, 1.74 MHz
+     - 49.9 deg
+   * - ff MOS, wcs passives
+     - 51.1 deg, 1.79 MHz
+     - 49.7 deg
+     - 51.6 deg, 1.65 MHz
+     - 49.9 deg
+   * - ss MOS, bcs passives
+     - 51.1 deg, 1.78 MHz
+     - 49.8 deg
+     - 51.7 deg, 1.58 MHz
+     - 49.8 deg
+
+The margin stays at 47.0 deg or more at every crossing in both readings.
 
 Lock point in both readings
 ---------------------------
@@ -355,19 +563,15 @@ pumptail's tail_mismatch_fc of -0.093 to 0.263 fC, and droop_mv of at most 0.000
 Pump, pfd and lock at ss in the kit's reading
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A scratch configuration outside the tree named copies of the extracted vco, outbuf and dff of
-the vcokit run at tt with pre_layout=1 on every MOS (38, 11 and 28 settings), and the pfd,
-chargepump and loop filter schematics, with the ss, 1.08 V, -40 C corner and its wcs passives
-(signoff sim, 2026-12-24, design of commit 5380b3c).
+The kit's-reading configuration of the crossings above, with the ss, 1.08 V, -40 C corner and
+its wcs passives in place of the crossings (signoff sim, 2026-12-24, design of commit 28da301),
+ran pumppfd with 30 mismatch samples (the seeds that signoff draws by default) and one lock run.
 
-pumppfd with 30 mismatch samples read spe_ps from -18.3 to 84.2 ps, a mean of 40.0 ps and a
-sigma of 28.7 ps, so mean plus 3 sigma is 126.3 ps against the 100 ps limit. The pump's own
-mismatch at ss sets this, as in the signed-off reading's case of the design review. The
-reset window was 849 to 918 ps and the lock point of the bench's search 0.679 to 0.731 V (mean
-0.708 V, sigma 12.5 mV). The bench's search runs its first guess at 0.35 V, where the ring
-runs below 100 MHz in this reading, so its 70 ns runs held too few clkout edges and 25 of 30
-samples of a first attempt gave no value. The copy of the search that made the figures above
-ran for 90 ns and was otherwise unchanged.
+pumppfd read spe_ps from 5.0 to 92.9 ps, a mean of 35.9 ps and a sigma of 19.1 ps, so the
+3 sigma range is -21.5 to 93.2 ps against the 100 ps limit. The reset window was 648 to 686 ps
+and the lock point of the bench's search 0.682 to 0.727 V (mean 0.707 V, sigma 10.3 mV, so
+0.676 to 0.737 V at 3 sigma). The same figures came from a run at commit ebd9303, whose pump,
+pfd and benches are the same.
 
 One lock run from 0 V at the same corner and reading printed:
 
@@ -384,14 +588,19 @@ One lock run from 0 V at the same corner and reading printed:
      - vctrl in lock (V)
      - cpu_s
    * - 3.14
-     - 46.4
-     - 0.897
-     - 11.2
+     - 35.7
+     - 0.790
+     - 11.6
      - 25
-     - 386.4
+     - 389.8
      - 2.30
      - 0.705
-     - 830.5
+     - 751
+
+Before the pfd's PMOS reset delay (design of commit 5380b3c, reset window 849 to 918 ps), the
+same 30 samples had read 126.3 ps at mean plus 3 sigma, and the lock run 46.4 ps of static
+phase error. That first attempt also showed the search's first run too short for this reading
+(doc/failures.rst).
 
 The start-up bench in the signed-off reading read first_fb_ns of 280 at ss, 1.08 V, -40 C and
 187 at ff, 1.08 V, 85 C with vddh 3.6 V, where the hv gate carries the whole 3.6 V for the

@@ -359,7 +359,8 @@ belong to those modes and will come with them.
        the extracted netlist) at every corner; the 'tool:' item in signoff/pending. In that
        reading at ss, 30 samples of pumppfd read -21.5 to 93.2 ps at 3 sigma and a lock point
        of 0.676 to 0.737 V (signoff sim on a scratch configuration, design of commit ebd9303),
-       recorded in doc/crossings.rst with a lock run.
+       recorded in doc/crossings.rst with a lock run. The block benches at the six crossings
+       and lock runs at the extreme ones were run in both readings (doc/crossings.rst).
    * - M3
      - At ff, 1.08 V, 85 C the lock point was 0.326 V (0.279 V at 3 sigma), and CI ran that
        corner with vddh 3.0 V, while vddh 3.6 V there would put 3.276 V across the hv gate in
@@ -399,4 +400,6 @@ belong to those modes and will come with them.
        460 in the kit's.
      - The rows of M3 and M2; the 30-sample decks in both readings and the margin in the kit's
        reading (at least 49.7 deg with the passives at their corners, benches/loopcalc.py) in
-       doc/crossings.rst; the phase_margin row of the model bench at every corner.
+       doc/crossings.rst; the phase_margin row of the model bench at every corner. At the six
+       crossings the nominal lock point spans 0.484 to 0.713 V over both readings, and the
+       margin stays at 47.0 deg or more (doc/crossings.rst, design of commit 28da301).

@@ -162,7 +162,9 @@ charges a small cap_cmim once both flip-flops are set. That current changes less
 corners than gate delays do, so the window reads 396 to 669 ps at the four CI corners (signoff
 sim of pumppfd on commit adc96f3, 2026-12-24), against 440 to 890 ps with the earlier rppd and
 cap_cmim delay. At ss, where the window is longest, the pump's up side needs about 630 ps to come
-within 5% of its current, and the window is 669 ps. The crossings have not been run with it.
+within 5% of its current, and the window is 669 ps. At the six crossings of the specification's
+ranges the window reads 396 to 754 ps, and every block row holds there in both parasitic
+readings (doc/crossings.rst).
 
 The VCO's input is a narrow, long NMOS (1.5u/3.5u) with 21 squares of rppd in its source, and
 a separate offset leg sinks 6.5 uA (0.65 of iref), so the ring starts near 57% of 200 MHz at
