@@ -655,6 +655,16 @@ def build(args):
         "2 ns of fb lead or lag. With vddh up before vdd, the loop locks 1.54 us after vdd, and the hv "
         "gate carries up to 47 mV more than 3.3 V for 1.67 us, as at every start.")
     add("")
+    add("Over a long reference loss the held-off control drifts to where the pump's held-off leakage "
+        "and the VCO input's gate current balance, at up to about 1.1 mV/ms at ff, 85 C "
+        "(benches/drift.sp, make drift on the tree of commit 80a16be, doc/lock_variants.rst). It "
+        "settles at 0.357 to 0.535 V at the four corners of the electrical characteristics, within "
+        "0.4 s at ff and up to 29 s at "
+        "ss, so the loop waits near its lock point. From the farthest of these, 0.357 V at ss, 0.23 V "
+        "under the lock point, the loop relocked in 1.98 us once ref returned, against 2.94 us from "
+        "0 V. At fs, 1.2 V, 27 C the control settles at 0.275 V, so with vddh at 3.6 V a loss of "
+        "more than about 3 s leaves 3.33 V across the hv gate; this is an open item.")
+    add("")
     add("## Drawn core")
     add("")
     add(f"The core holds the vco, the outbuf and the first dff, drawn in Magic and checked by DRC, "

@@ -26,45 +26,57 @@ lockdetect (SystemVerilog): ref, fb, clkout, rst_n ─► lock
 ## Results
 
 The figures below come from one `make test` run through .ci/run on a clean clone of commit
-584b79f (2026-12-24, 28.5 min on 8 cores). The vco, outbuf and dffs are simulated from their
+ebdd153 (2026-12-24, 26.8 min on 8 cores). The vco, outbuf and dffs are simulated from their
 extracted netlists (Magic, capacitance only) and the pfd, pump and loop filter from their
 schematics, so each row names the netlists in its bench. Every lock run starts from 0 V control.
 
 | Row | Limit | tt 1.2 V 27 C | ss 1.08 V -40 C | ff 1.32 V 85 C | ff 1.08 V 85 C | Netlist |
 |---|---|---|---|---|---|---|
-| Lock time (us) | at most 4 | 2.39 | 2.86 | 2.15 | 2.03 | extracted core |
-| Static phase error (ps) | -100 to 100 | 16.4 | 26.9 | -7.5 | -16.8 | extracted core |
-| Control ripple, pk-pk (mV) | at most 1 | 0.777 | 0.812 | 0.866 | 0.887 | extracted core |
-| Period deviation, 10 ref cycles (ps) | at most 30 | 13.9 | 13.2 | 11.1 | 12.2 | extracted core |
-| Power in lock, with 150 uW for the detector (uW) | at most 500 | 403.4 | | | | extracted core |
-| vctrl at 200 MHz (V) | 0.3 to 0.8 | 0.433 | 0.563 | 0.445 | 0.326 | extracted core |
-| Droop in 1 us, pump off (mV) | at most 0.5 | 0.000 | 0.000 | 0.001 | 0.001 | extracted core |
-| First fb edge after power-up (ns) | at most 1000 | 180 | 280 | 177 | 187 | extracted core |
-| Phase margin with the T/2 delay (deg) | at least 45 | 51.2 | 51.1 | 52.0 | 51.9 | model, from extracted-core block runs |
-| Model lock time against transistors (%) | at most 20 | 1.67 | 0.02 | 0.02 | 1.98 | model and extracted core |
+| Lock time (us) | at most 4 | 2.59 | 2.86 | 2.55 | 2.31 | extracted core |
+| Static phase error (ps) | -100 to 100 | 15.4 | 18.6 | -7.0 | -5.1 | extracted core |
+| Control ripple, pk-pk (mV) | at most 1 | 0.789 | 0.817 | 0.888 | 0.886 | extracted core |
+| Period deviation, 10 ref cycles (ps) | at most 30 | 14.8 | 12.7 | 11.7 | 13.0 | extracted core |
+| Power in lock, with 150 uW for the detector (uW) | at most 500 | 408.4 | | | | extracted core |
+| vctrl at 200 MHz (V) | 0.3 to 0.8 | 0.510 | 0.586 | 0.567 | 0.444 | extracted core |
+| vctrl at 200 MHz, kit's reading (V) | 0.3 to 0.8 | 0.632 | 0.705 | 0.697 | 0.579 | extracted core, pre_layout=1 |
+| Lock point under mismatch, 3 sigma (V) | 0.35 to 0.8 | | 0.554 to 0.622 | | 0.409 to 0.483 | extracted core |
+| hv gate in lock (V) | at most 3.3 | 2.79 | 2.41 | 3.04 | 3.16 | extracted core |
+| Droop in 1 us, pump off (mV) | at most 0.5 | 0.0001 | 0.0001 | 0.0003 | 0.0003 | extracted core |
+| First fb edge after power-up (ns) | at most 1000 | 181 | 280 | 176 | 187 | extracted core |
+| Phase margin with the T/2 delay (deg) | at least 45 | 50.8 | 49.9 | 51.9 | 52.0 | model, from extracted-core block runs |
+| Model lock time against transistors (%) | at most 20 | 1.55 | 0.02 | 1.56 | 1.73 | model and extracted core |
 | Pump off, current into cp (nA) | at most 20 | 0.003 | 0.0004 | 0.097 | 0.073 | schematic pump, extracted vcobias |
 | Iup against Idn, 0.3 to 0.8 V (%) | at most 5 | 1.76 | 1.99 | 2.43 | 3.92 | schematic pump, extracted vcobias |
 | Loop filter's own drift, 0.3 to 0.8 V (mV/us) | at most 0.5 | 3.5e-9 | 3.7e-9 | 3.5e-9 | 3.5e-9 | schematic loop filter |
 | Least and greatest Icp, 0.3 to 0.8 V (uA) | 25 to 50 | 37.3, 38.1 | 35.9, 36.6 | 38.6, 39.5 | 37.4, 38.9 | schematic pump, extracted vcobias |
-| Tail charge, up less down (fC) | -1 to 1 | 0.208 | 0.067 | 0.177 | 0.059 | extracted core |
-| Pump and pfd static phase error (ps) | -100 to 100 | 17.4 | 27.2 | -9.6 | -19.7 | extracted core |
-| Divider speed, div2 over half the vco | 0.99 to 1.01 | 1.0000 | 1.0001 | 1.0000 | 0.9999 | extracted core |
-| Phase noise at 1 MHz, estimate (dBc/Hz) | at most -95 (stretch) | -87.0 | -83.2 | -88.0 | -86.4 | extracted core |
+| Tail charge, up less down (fC) | -1 to 1 | 0.018 | -0.035 | 0.216 | -0.133 | extracted core |
+| Pump and pfd static phase error (ps) | -100 to 100 | 17.0 | 16.6 | -11.1 | -6.6 | extracted core |
+| Pump and pfd static phase error under mismatch, 3 sigma (ps) | -100 to 100 | -24.1 to 56.6 | -42.2 to 75.6 | -42.8 to 18.6 | -49.6 to 34.1 | extracted core |
+| Divider speed, div2 over half the vco | 0.99 to 1.01 | 0.9999 | 1.0000 | 1.0000 | 0.9999 | extracted core |
+| Phase noise at 1 MHz, estimate (dBc/Hz) | at most -95 (stretch) | -86.9 | -83.2 | -88.0 | -86.4 | extracted core |
 
-Over 30 fixed-seed mismatch samples of the pump and pfd at tt, the static phase error reads
--30.2 to 59.2 ps at 3 sigma (limit -100 to 100). The vco's gain at the lock point is 396 to 509
-MHz/V, f0 at 0 V control 89 to 118 MHz and fmax at vdd 307 to 525 MHz. The model locks in 1.99
-to 2.87 us, the same in Icarus and Verilator, against 2.03 to 2.86 us for the transistors, with
-a loop crossover of 1.52 to 1.76 MHz. Each lock run takes 1065 to 1231 CPU seconds on the loaded
-machine and prints them as cpu_s. The loop filter's drift is at the solver's resolution, since
-the kit's hv models carry no gate current.
+The mismatch rows take 30 fixed-seed samples of the pump, the pfd and the core at the loop's
+own lock point, which pumppfd finds and prints. The corner ff_1p08V_85C runs with vddh at
+3.6 V, the worst case for the hv gate. The vco's gain at the lock point is 477 to 514 MHz/V,
+f0 at 0 V control 88 to 118 MHz and fmax at vdd 375 to 599 MHz. The model locks in 2.35 to
+2.87 us, the same in Icarus and Verilator, against 2.31 to 2.86 us for the transistors, with a
+loop crossover of 1.65 to 1.86 MHz. Each lock run takes 818 to 1005 CPU seconds and prints them
+as cpu_s. The loop filter's drift is at the solver's resolution, since the kit's hv models carry
+no gate current.
+
+signoff reads the extracted MOS with pre_layout=0, which leaves out the kit's overlap and gate
+charge, so the vcokit bench also reads the lock point with pre_layout=1 (the kit's reading).
+The pump benches and lock runs in that reading, and the six crossings of the specification's
+ranges in both readings, are recorded in doc/crossings.rst. Every row holds there, with a lock
+time of up to 3.82 us (ss devices at 1.08 V and 85 C in the kit's reading, where Kv falls to
+279 MHz/V) and a phase margin of at least 47.0 deg.
 
 The lock detector's logic rows are met: its bench around the model finds no failure, its reset
 test on the synthesised netlist no unknown output, and the ORFS flow at a 1.9 ns clock leaves
 0.34 ns of setup slack, 0.12 ns of hold slack and no routing violation. Its power is not met.
 The flow reports 434.7 uW at 200 MHz in lock (OpenSTA, with the inputs' in-lock activity
 propagated vectorless), against the 150 uW that the lock bench adds for it, so the whole IP takes
-about 688 uW at tt (253.4 uW analog plus 434.7 uW) against the 500 uW limit (signoff/pending). The
+about 693 uW at tt (258.4 uW analog plus 434.7 uW) against the 500 uW limit (signoff/pending). The
 phase-noise rows are stretch goals and stay missed.
 
 ## Set-up
@@ -144,8 +156,8 @@ allowed 0.5 mV as a 3 MHz tone at every corner. No other tone frequency has been
 
 The loop has Icp of 35.9 to 39.5 uA at DC over 0.3 to 0.8 V (mirrored from iref), R1 = 5 kohm
 (rppd), C1 = 60 pF of hv gate, C2 = 2.4 pF of cap_cmim and, on the extracted core, a VCO gain of
-396 to 509 MHz/V at the lock point, all from the run named under Results. With these the model
-bench's linear loop keeps 51.1 to 52.0 deg of phase margin at a crossover of 1.52 to 1.76 MHz.
+477 to 514 MHz/V at the lock point, all from the run named under Results. With these the model
+bench's linear loop keeps 49.9 to 52.0 deg of phase margin at a crossover of 1.65 to 1.86 MHz.
 R2 (2 kohm) and C3 (0.5 pF) form a pole near 150 MHz at the pump output, so the pump's switching
 transients reach the control node averaged over a nanosecond.
 
@@ -201,13 +213,13 @@ outside it with its own supply straps for its last two stages. Every bench that 
 simulates the extracted netlists, which signoff builds from this GDS in every run.
 
 In the same run, signoff's KLayout DRC and netgen LVS passed on all six drawn cells, and the
-drawn core's own configuration (signoff/nostarve_core.toml) read vctrl at 200 MHz of 0.447 V at
-tt, 0.558 V at ss and 0.471 V at ff on the vco, outbuf and dff alone (limit 0.3 to 0.8 V).
+drawn core's own configuration (signoff/nostarve_core.toml) read vctrl at 200 MHz of 0.523 V at
+tt, 0.583 V at ss and 0.592 V at ff on the vco, outbuf and dff alone (limit 0.3 to 0.8 V).
 
 | Cell | Area (um2) | Wiring capacitance of the cell's own drawing (fF) |
 |---|---|---|
-| vco (vcobias, five vcostage and five vcoload) | 602.3 | 53.9 |
-| vcobias | 277.1 | 20.3 |
+| vco (vcobias, five vcostage and five vcoload) | 602.3 | 44.1 |
+| vcobias | 270.6 | 10.8 |
 | vcostage | 33.2 | 4.3 |
 | vcoload | 8.0 | 1.0 |
 | outbuf | 95.9 | 13.5 |

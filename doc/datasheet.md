@@ -17,14 +17,14 @@ ref ──► ┌─────┐ up_n ┌────────────
 lockdetect (SystemVerilog): ref, fb, clkout, rst_n ─► lock
 ```
 
-Every figure below comes from the clean-clone CI run of commit 584b79f, unless its table names another run. The vco, outbuf and first dff are simulated from their extracted netlists (Magic, capacitance only), and each table and plot names the netlists of its bench.
+Every figure below comes from the clean-clone CI run of commit ebdd153 (build/signoff/nostarve), unless its table names another run. The vco, outbuf and first dff are simulated from their extracted netlists (Magic, capacitance only), and each table and plot names the netlists of its bench.
 
 ## Pins
 
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | Core, 1.08 to 1.32 V |
-| vddh | supply | Capacitor rail, 3.0 to 3.6 V, no DC load. It must ramp no faster than 0.05 V/us, and only before vdd or while the loop runs, and carry no more than 0.5 mV peak-to-peak of ripple between 0.1 and 20 MHz |
+| vddh | supply | Capacitor rail, 3.0 to 3.6 V, no DC load. It must ramp no faster than 0.05 V/us, and only before vdd or while the lock flag is set, and carry no more than 0.5 mV peak-to-peak of ripple between 0.1 and 20 MHz |
 | iref | input | Bias current, 10 uA sunk into the IP |
 | ref | input | 25 MHz reference, CMOS levels |
 | rst_n | input | Active-low reset of the pfd, the divider and the lock detector |
@@ -41,8 +41,12 @@ Every figure below comes from the clean-clone CI run of commit 584b79f, unless i
 | Temperature | -40 | 27 | 85 | C |
 | vddh ramp rate | | | 0.05 | V/us |
 | vddh ripple, 0.1 to 20 MHz | | | 0.5 | mV pk-pk |
+| vdd source resistance | | | 1 | ohm |
+| vdd decoupling on chip, at the IP | 16 | | | pF |
 
-vddh may ramp only before vdd or while the loop runs. With the pump held off, C1 couples a ramp on vddh onto vc1 almost one for one. The ripple limit comes from the same coupling, because ripple between the loop bandwidth and the pole of R1 and C2 reaches the control node and the loop answers it with correction pulses.
+Every figure below was taken with vdd supplied through 1 ohm and 16 pF of cap_cmim between vdd and vss beside the IP (three 60 x 60 um plates, benches/lockcore.inc), so the user must provide at least this decoupling and at most this source resistance. No run has been made with a softer supply.
+
+vddh may ramp only before vdd or while the lock flag is set. With the pump held off, C1 couples a ramp on vddh onto vc1 almost one for one, and the pump is held off both while rst_n is low and while ref is absent. The ripple limit comes from the same coupling, because ripple between the loop bandwidth and the pole of R1 and C2 reaches the control node and the loop answers it with correction pulses.
 
 At power-up vc1 starts at 0 V, so the whole of vddh is across the hv gate until the loop has lifted vc1. With vddh above 3.3 V the gate is overstressed at every power-up, and the startup bench measures for how long in its 1.5 us run (hv_over_3p3_ns).
 
@@ -50,8 +54,8 @@ At power-up vc1 starts at 0 V, so the whole of vddh is across the hv gate until 
 |---|---|---|
 | tt 1.2 V 27 C | 3.3 | 0 |
 | ss 1.08 V -40 C | 3 | 0 |
-| ff 1.32 V 85 C | 3.6 | 1169 |
-| ff 1.08 V 85 C | 3 | 0 |
+| ff 1.32 V 85 C | 3.6 | 1067 |
+| ff 1.08 V 85 C | 3.6 | 1225 |
 
 ## Electrical characteristics
 
@@ -59,19 +63,19 @@ Every lock run starts from 0 V control. The status is the sign-off tool's verdic
 
 | Row | Limit | Unit | tt 1.2 V 27 C | ss 1.08 V -40 C | ff 1.32 V 85 C | ff 1.08 V 85 C | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| Lock at the typical corner, from 0 V control | at most 4 | us | 2.39 |  |  |  | lock | met |
-| Lock from 0 V control: output within 0.5% of 200 MHz and flag set | at most 4 | us | 2.39 | 2.86 | 2.15 | 2.03 | lock | met |
-| Static phase error in lock, fb after ref | -100 to 100 | ps | 16.4 | 26.9 | -7.46 | -16.8 | lock | met |
-| Static phase error under mismatch, pump and PFD | -100 to 100 | ps | -30.2 to 59.2 (3sigma of 30 samples) |  |  |  | pumppfd | met |
-| Control ripple in lock, peak to peak | at most 1 | mV | 0.777 | 0.812 | 0.866 | 0.887 | lock | met |
-| Period deviation over 10 reference cycles in lock, peak to peak | at most 30 | ps | 13.9 | 13.2 | 11.1 | 12.2 | lock | met |
-| Control voltage at which the VCO reaches 200 MHz | 0.3 to 0.8 | V | 0.433 | 0.563 | 0.445 | 0.326 | vco | met |
-| Control droop in 1 us with the pump held off | at most 0.5 | mV | 0 | 0 | 0.0011 | 0.001 | droop | met |
-| Power in lock | at most 500 | uW | 403 |  |  |  | lock | met |
-| VCO phase noise at 1 MHz offset, estimated from .noise of one delay stage | at most -95 (stretch) | dBc/Hz | -87 |  |  |  | pnoise | missed (stretch) |
-| First divided edge after the supplies ramp up | at most 1000 | ns | 180 | 280 | 177 | 187 | startup | met |
-| Loop phase margin with the sampling delay, from block simulations | at least 45 | deg | 51.2 | 51.1 | 52 | 51.9 | model | met |
-| Lock time of the real-number model against the transistors | at most 20 | % | 1.67 | 0.02 | 0.02 | 1.98 | model | met |
+| Lock at the typical corner, from 0 V control | at most 4 | us | 2.59 |  |  |  | lock | met |
+| Lock from 0 V control: output within 0.5% of 200 MHz and flag set | at most 4 | us | 2.59 | 2.86 | 2.55 | 2.31 | lock | met |
+| Static phase error in lock, fb after ref | -100 to 100 | ps | 15.4 | 18.6 | -7 | -5.09 | lock | met |
+| Static phase error under mismatch, pump and PFD | -100 to 100 | ps | -24.1 to 56.6 (3sigma of 30 samples) |  |  |  | pumppfd | met |
+| Control ripple in lock, peak to peak | at most 1 | mV | 0.789 | 0.817 | 0.888 | 0.886 | lock | met |
+| Period deviation over 10 reference cycles in lock, peak to peak | at most 30 | ps | 14.8 | 12.7 | 11.7 | 13 | lock | met |
+| Control voltage at which the VCO reaches 200 MHz | 0.3 to 0.8 | V | 0.51 | 0.586 | 0.567 | 0.444 | vco | met |
+| Control droop in 1 us with the pump held off | at most 0.5 | mV | 0.0001 | 0.0001 | 0.0003 | 0.0003 | droop | met |
+| Power in lock | at most 500 | uW | 408 |  |  |  | lock | met |
+| VCO phase noise at 1 MHz offset, estimated from .noise of one delay stage | at most -95 (stretch) | dBc/Hz | -86.9 |  |  |  | pnoise | missed (stretch) |
+| First divided edge after the supplies ramp up | at most 1000 | ns | 181 | 280 | 176 | 187 | startup | met |
+| Loop phase margin with the sampling delay, from block simulations | at least 45 | deg | 50.8 | 49.9 | 51.9 | 52 | model | met |
+| Lock time of the real-number model against the transistors | at most 20 | % | 1.55 | 0.02 | 1.56 | 1.73 | model | met |
 | Lock detector bench around the model, failed checks | at most 0 |  | 0 |  |  |  | lockdetect_bench | met |
 | Lock detector reset test in Icarus, unknown outputs | at most 0 |  | 0 |  |  |  | lockdetect_reset | met |
 | Lock detector worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | 0.341 |  |  |  | lockdetect_flow | met |
@@ -79,16 +83,20 @@ Every lock run starts from 0 V control. The status is the sign-off tool's verdic
 | Lock detector routing violations | at most 0 |  | 0 |  |  |  | lockdetect_flow | met |
 | Current into cp with the pump held off, worst magnitude over 0.3 to 0.8 V | at most 20 | nA | 0.00348 | 0.000378 | 0.0973 | 0.0733 | pumpdc | met |
 | Up and down currents, worst \|Iup - Idn\| over their mean, 0.3 to 0.8 V | at most 5 | % | 1.76 | 1.99 | 2.43 | 3.92 | pumpdc | met |
-| Loop filter's own leakage over 0.3 to 0.8 V, as control drift with the pump held off | at most 0.5 | mV/us | 3.52e-09 | 3.67e-09 | 3.53e-09 | 3.54e-09 | filterleak | met |
+| Loop filter's own leakage over 0.3 to 0.8 V, as control drift with the pump held off | at most 0.5 | mV/us | 3.52e-09 | 3.67e-09 | 3.53e-09 | 3.53e-09 | filterleak | met |
 | Least of the up and down currents over 0.3 to 0.8 V, inside the range of Icp over which the loop keeps its phase margin | at least 25 | uA | 37.3 | 35.9 | 38.6 | 37.4 | pumpdc | met |
 | Greatest of the up and down currents over 0.3 to 0.8 V, inside the range of Icp over which the loop keeps its phase margin | at most 50 | uA | 38.1 | 36.6 | 39.5 | 38.9 | pumpdc | met |
-| Up tail charge less down tail charge, after the reset window | -1 to 1 | fC | 0.208 | 0.0675 | 0.177 | 0.0586 | pumptail | met |
-| Static phase error of the pump and pfd without mismatch | -100 to 100 | ps | 17.4 | 27.2 | -9.62 | -19.7 | pumppfd | met |
-| First divider's output frequency over half the VCO's, with vctrl at vdd | 0.99 to 1.01 |  | 1 | 1.0001 | 1 | 0.99987 | vco | met |
-| VCO phase noise estimate at 1 MHz offset at every corner | at most -95 (stretch) | dBc/Hz | -87 | -83.2 | -88 | -86.4 | pnoise | missed (stretch) |
+| Up tail charge less down tail charge, after the reset window | -1 to 1 | fC | 0.0182 | -0.0352 | 0.216 | -0.133 | pumptail | met |
+| Static phase error of the pump and pfd without mismatch | -100 to 100 | ps | 17 | 16.6 | -11.1 | -6.59 | pumppfd | met |
+| Voltage across the hv capacitor's gate oxide in lock, vddh less the lowest vc1 | at most 3.3 | V | 2.79 | 2.41 | 3.04 | 3.16 | lock | met |
+| Static phase error under mismatch, pump and PFD | -100 to 100 | ps |  | -42.2 to 75.6 (3sigma of 30 samples) | -42.8 to 18.6 (3sigma of 30 samples) | -49.6 to 34.1 (3sigma of 30 samples) | pumppfd | met |
+| Lock point that pumppfd finds, mean plus and minus 3 sigma of mismatch, inside the range that keeps the hv gate within 3.3 V at vddh 3.6 V | 0.35 to 0.8 | V |  | 0.554 to 0.622 (3sigma of 30 samples) |  | 0.409 to 0.483 (3sigma of 30 samples) | pumppfd | met |
+| Control voltage at which the extracted core reaches 200 MHz, with the kit's overlap and gate charge kept (pre_layout=1) | 0.3 to 0.8 | V | 0.632 | 0.705 | 0.697 | 0.579 | vcokit | met |
+| First divider's output frequency over half the VCO's, with vctrl at vdd | 0.99 to 1.01 |  | 0.99993 | 0.99996 | 1 | 0.99993 | vco | met |
+| VCO phase noise estimate at 1 MHz offset at every corner | at most -95 (stretch) | dBc/Hz | -86.9 | -83.2 | -88 | -86.4 | pnoise | missed (stretch) |
 | Lock detector power in lock at 200 MHz, typical standard-cell corner | at most 150 (stretch) | uW | 435 |  |  |  | lockdetect_flow | missed (stretch) |
 
-The lock bench's power in lock adds 150 uW for the lock detector, which d_cosim simulates without drawing current. The detector's own flow reports 435 uW at 200 MHz with in-lock activity (row lockdetect_power), so the whole IP takes about 688 uW at tt, against the specification's 500 uW.
+The lock bench's power in lock adds 150 uW for the lock detector, which d_cosim simulates without drawing current. The detector's own flow reports 434.7 uW at 200 MHz in lock (row lockdetect_power; OpenSTA, with the inputs' in-lock activity propagated vectorless), so the whole IP takes about 693 uW at tt (258.4 uW analog plus 434.7 uW), against the specification's 500 uW.
 
 | Bench | Netlists |
 |---|---|
@@ -105,6 +113,7 @@ The lock bench's power in lock adds 150 uW for the lock detector, which d_cosim 
 | pumpdc | extracted vcobias; schematic chargepump, pfd |
 | filterleak | schematic loopfilter |
 | pumptail | extracted core; schematic chargepump, loopfilter, pfd, sg13g2_buf_1 |
+| vcokit | extracted core; schematic chargepump, loopfilter |
 
 ## Loop model
 
@@ -116,18 +125,18 @@ To show what the hv capacitor buys, the droop bench was also run with a twin loo
 
 | Corner | C1 | Gate area (um2) | vctrl at lock (V) | Drift in 1 us (mV) | Leakage (nA) | Droop at 0.3 V, magnitude (mV) | Run |
 |---|---|---|---|---|---|---|---|
-| tt 1.2 V 27 C | hv PMOS to vddh | 13440 | 0.432 | 0.0000 | 0 | 0.0001 | clean-clone CI run of commit 584b79f |
-| tt 1.2 V 27 C | thin-oxide NMOS to vss | 5500 | 0.432 | -0.1941 | -12.1 | 0.0485 | make droop-compare on commit f85d49f |
-| ff 1.32 V 85 C | hv PMOS to vddh | 13440 | 0.443 | 0.0011 | 0.0686 | 0.0014 | clean-clone CI run of commit 584b79f |
-| ff 1.32 V 85 C | thin-oxide NMOS to vss | 5500 | 0.443 | -1.4176 | -88.5 | 0.3731 | make droop-compare on commit f85d49f |
+| tt 1.2 V 27 C | hv PMOS to vddh | 13440 | 0.508 | -0.0001 | -0.00624 | 0.0001 | clean-clone CI run of commit ebdd153 |
+| tt 1.2 V 27 C | thin-oxide NMOS to vss | 5500 | 0.508 | -0.3823 | -23.9 | 0.0485 | make droop-compare on commit ebdd153 |
+| ff 1.32 V 85 C | hv PMOS to vddh | 13440 | 0.565 | -0.0003 | -0.0187 | 0.0014 | clean-clone CI run of commit ebdd153 |
+| ff 1.32 V 85 C | thin-oxide NMOS to vss | 5500 | 0.565 | -3.7126 | -232 | 0.3730 | make droop-compare on commit ebdd153 |
 
-At tt 1.2 V 27 C the thin-oxide C1 droops 0.194 mV in 1 us and the hv array 0 mV, against the specification's limit of 0.5 mV. At ff 1.32 V 85 C the thin-oxide C1 droops 1.42 mV in 1 us and the hv array 0.0011 mV, against the specification's limit of 0.5 mV.
+At tt 1.2 V 27 C the thin-oxide C1 droops 0.382 mV in 1 us and the hv array 0.0001 mV, against the specification's limit of 0.5 mV. At ff 1.32 V 85 C the thin-oxide C1 droops 3.71 mV in 1 us and the hv array 0.0003 mV, against the specification's limit of 0.5 mV.
 
 The thin-oxide gate leaks into vc1 through its tunneling current, and the hv gate does not, since the kit's hv models carry no gate tunneling current.
 
 ## Records on the model and long transistor runs
 
-The vddh tone sweep and ramps are too long for transistors in CI and run on the model with the tt parameters (make vddh-sweep on the working tree of commit d4df482, make vddh-sweep; model). A tone of 0.5 mV peak-to-peak is applied on vddh, to which C1 is referred, and the period deviation and ripple are the worst over 10-cycle windows. The model has none of the transistors' own disturbances, so it reads lower than the lock bench does at 3 MHz.
+The vddh tone sweep and ramps are too long for transistors in CI and run on the model with the tt parameters (make vddh-sweep on commit ebdd153, make vddh-sweep; model). A tone of 0.5 mV peak-to-peak is applied on vddh, to which C1 is referred, and the period deviation and ripple are the worst over 10-cycle windows. The model has none of the transistors' own disturbances, so it reads lower than the lock bench does at 3 MHz.
 
 | vddh tone (MHz) | Period deviation, 10 cycles (ps) | Control ripple (mV) | Lock held |
 |---|---|---|---|
@@ -151,7 +160,7 @@ The vddh tone sweep and ramps are too long for transistors in CI and run on the 
 | 0.2 | high | dropped, then set again | 12.790 / -12.861 | 0.3704 to 0.4867 |
 | 0.05 | low | low throughout | none | -0.2432 to 1.5232 |
 
-With the parameters of ff, 1.32 V, 85 C (tests/cases/model_ff.params, make vddh-sweep on the working tree of commit d4df482, make vddh-sweep; model), where vddh is 3.6 V:
+With the parameters of ff, 1.32 V, 85 C (tests/cases/model_ff.params, make vddh-sweep on commit ebdd153, make vddh-sweep; model), where vddh is 3.6 V:
 
 | vddh tone (MHz) | Period deviation, 10 cycles (ps) | Control ripple (mV) | Lock held |
 |---|---|---|---|
@@ -177,20 +186,22 @@ With the parameters of ff, 1.32 V, 85 C (tests/cases/model_ff.params, make vddh-
 
 Five lock-bench variants at ff, 1.32 V, 85 C are recorded in doc/lock_variants.rst (extracted core). With ref stopped for 2 us the lock detector holds the pfd in reset, vc1 stays near its lock point and the loop relocks by itself once ref returns. With vddh ramping at the allowed 0.05 V/us after lock, the lock flag holds, but the correction pulse that the ramp needs every reference cycle puts tens of millivolts of ripple on vctrl and hundreds of picoseconds of period deviation on clkout, so the in-lock figures above hold on a steady vddh only. The same holds with vddh rising from 0 V after vdd and dropping to 0 V while the loop runs, through the range where C1 leaves strong inversion: the flag stays set with about 2 ns of fb lead or lag. With vddh up before vdd, the loop locks 1.54 us after vdd, and the hv gate carries up to 47 mV more than 3.3 V for 1.67 us, as at every start.
 
+Over a long reference loss the held-off control drifts to where the pump's held-off leakage and the VCO input's gate current balance, at up to about 1.1 mV/ms at ff, 85 C (benches/drift.sp, make drift on the tree of commit 80a16be, doc/lock_variants.rst). It settles at 0.357 to 0.535 V at the four corners of the electrical characteristics, within 0.4 s at ff and up to 29 s at ss, so the loop waits near its lock point. From the farthest of these, 0.357 V at ss, 0.23 V under the lock point, the loop relocked in 1.98 us once ref returned, against 2.94 us from 0 V. At fs, 1.2 V, 27 C the control settles at 0.275 V, so with vddh at 3.6 V a loss of more than about 3 s leaves 3.33 V across the hv gate; this is an open item.
+
 ## Drawn core
 
-The core holds the vco, the outbuf and the first dff, drawn in Magic and checked by DRC, LVS and extraction in the drawn core's own sign-off run, the clean-clone CI run of commit 584b79f, whose verdict was PASS. Its three cells cover 820 um2 before placement.
+The core holds the vco, the outbuf and the first dff, drawn in Magic and checked by DRC, LVS and extraction in the drawn core's own sign-off run, the clean-clone CI run of commit ebdd153 (build/signoff/nostarve_core), whose verdict was PASS. Its three cells cover 820 um2 before placement.
 
 | Cell | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
-| vco | 602.3 | 53.9 |
-| vcobias (in the vco) | 277.1 | 20.3 |
+| vco | 602.3 | 44.1 |
+| vcobias (in the vco) | 270.6 | 10.8 |
 | vcostage (in the vco) | 33.2 | 4.3 |
 | vcoload (in the vco) | 8.0 | 1.0 |
 | outbuf | 95.9 | 13.5 |
 | dff | 121.5 | 25.0 |
 
-On the drawn cells alone, vctrl at 200 MHz reads 0.447 V at tt_1p20V_27C, 0.558 V at ss_1p08V_m40C, 0.471 V at ff_1p32V_85C (limit 0.3 to 0.8 V).
+On the drawn cells alone, vctrl at 200 MHz reads 0.523 V at tt_1p20V_27C, 0.583 V at ss_1p08V_m40C, 0.592 V at ff_1p32V_85C (limit 0.3 to 0.8 V).
 
 ![Drawn core: vco inside its guard ring, outbuf, dff](core_layout.png)
 
