@@ -8,21 +8,24 @@ block's shortest bench also ran at six crossings, outside CI, on the drawn core'
 in both parasitic readings: the signed-off one (pre_layout=0 on every extracted MOS, as signoff
 writes it) and the kit's (the same extracted netlists with pre_layout=1 on every MOS).
 
-Every figure below comes from ``signoff sim`` on two scratch configurations outside the tree,
-on 2026-12-24, with the design of commit 28da301 (the VCO input in strong inversion and the
+The figures of the sections Blocks, Lock and Loop margin at the crossings come from ``signoff
+sim`` on two scratch configurations outside the tree, on 2026-12-24, with the design of commit
+28da301 (the VCO input in strong inversion and the
 pfd's PMOS reset delay). One holds the project's library and benches with the crossings as its
 corners. The other names copies of the extracted vco, vcobias, outbuf and dff of the first with
 every pre_layout=0 changed to pre_layout=1 (38, 4, 11 and 28 settings), beside the pfd,
 chargepump and loop filter schematics. The droop bench ran after the two changes of
 doc/failures.rst that these runs called for (a 50 ps step cap and 100 ns search runs); the other
-benches ran as committed at 28da301. Mismatch was not simulated in these runs.
+benches ran as committed at 28da301. Mismatch was not simulated in these runs, and the
+startup, pnoise and model benches were not run at the crossings. The later sections name their
+own runs.
 
 Blocks
 ------
 
-The pump benches read the same in both readings to the last printed digit, since the pump and
-its loads are schematics. pumppfd and pumptail find their own lock point, which depends on the
-reading.
+pumpdc reads the same in both readings to the last printed digit, since it holds cp at fixed
+voltages and the pump is a schematic. pumppfd and pumptail find their own lock point, which
+depends on the reading.
 
 .. list-table:: Pump DC (pumpdc, both readings)
    :header-rows: 1
@@ -230,7 +233,8 @@ mismatch samples gave at the CI corners in that reading (below), the higher one 
 
 The droop bench reads its drift as the difference of two 50 ns averages of vctrl, and every
 figure above is at the simulator's resolution (reltol 1e-4). It finds its lock point by a
-shorter search than pumppfd's, which is why its vlock_v (not shown) can differ by up to 11 mV.
+shorter search than pumppfd's, which is why its vlock_v (not shown) differs from pumppfd's by up
+to 10 mV.
 
 The weak point is ss at 1.08 V and 85 C in the kit's reading. There the ring reaches only
 261 MHz at vctrl = vdd, Kv at the lock point falls to 279 MHz/V and the loop's crossover to
@@ -317,16 +321,18 @@ reading, at ss, 1.08 V, 85 C in the kit's reading for its low Kv, and at the CI 
      - 0.705
      - 751
 
-Every in-lock row holds. power_uw includes the detector's 150 uW allowance and is a row at tt
-only; the 537.2 uW at ff devices, 1.32 V, 85 C is given for the datasheet's supply figures.
+Every row that the lock bench carries holds in these runs. power_uw includes the detector's
+150 uW allowance, and the power row is set at tt only, so the 537.2 uW at ff devices, 1.32 V,
+85 C is judged against no limit.
 pumppfd's spe_ps agrees with the lock bench's within 8 ps wherever both ran without mismatch.
 
 Loop margin at the crossings
 ----------------------------
 
 benches/loopcalc.py gives the margin from each crossing's Kv in each reading and the pump's
-least and greatest Icp above, with R1 and R2 (rppd) and C2 and C3 (cap_cmim) each at 0.9, 1.0
-and 1.1 of their value and C1 at 60 pF.
+least and greatest Icp above, with R1 and R2 (rppd) together and C2 and C3 (cap_cmim) together
+at 0.9, 1.0 and 1.1 of their value and C1 at 60 pF. The nominal margin takes the mean of the two
+currents.
 
 .. list-table::
    :header-rows: 1

@@ -484,17 +484,19 @@ The droop bench hung at a crossing
 
 When the six crossings were run again on the design of commit 28da301 (signoff sim on
 2026-12-24, signed-off reading), the droop bench at ff devices with wcs passives, 1.32 V, 85 C
-had not finished after 30 minutes. Its first lock point run, at 0.35 V, had stopped moving at
-30 ns, the falling ref edge, and wrote the same time point again and again. With 1 Tohm shunts
-the same run stopped at once with "timestep too small" on the vddh source. The search runs now
-cap the step at 50 ps instead of 80 ps, and the whole bench then ran in 172 s and read a lock
-point of 0.575 V and a droop of 0.0005 mV.
+had not finished after its 10 minutes. In a plain ngspice copy of the run folder, its first
+lock point run, at 0.35 V, stopped moving at 30 ns, the falling ref edge, and wrote the same time
+point again and again. With 1 Tohm shunts the same run stopped after 3.5 s with "timestep too
+small" on the vddh source. The search runs now cap the step at 50 ps instead of 80 ps. The whole
+copy then ran in 172 s and read a lock point of 0.575 V and a droop of 0.0005 mV, and signoff
+sim of the changed bench at that crossing read the same.
 
 The droop bench's search runs were too short for the kit's reading
 ------------------------------------------------------------------
 
-In the kit's reading the ring runs below 80 MHz at the search's first point of 0.35 V at three
-of the crossings (ss at 1.32 V and -40 C, ff devices with wcs passives, ss devices with bcs
-passives), and the 70 ns run held fewer than five clkout rises after its 20 ns of settling, so
-the bench gave no value there (signoff sim on a scratch configuration, 2026-12-24). The search
-runs now last 100 ns, enough for a ring down to about 60 MHz.
+In the kit's reading at three of the crossings (ss at 1.32 V and -40 C, ff devices with wcs
+passives, ss devices with bcs passives) the 70 ns run at the search's first point of 0.35 V held
+fewer than five clkout rises after its 20 ns of settling, so the ring ran below about 95 MHz
+there, and the bench gave no value (signoff sim on a scratch configuration, 2026-12-24). The
+search runs now last 100 ns, enough for a ring down to about 63 MHz, and the bench then gave a
+value at all six crossings in both readings.

@@ -656,8 +656,8 @@ def build(args):
         "gate carries up to 47 mV more than 3.3 V for 1.67 us, as at every start.")
     add("")
     add("Over a long reference loss the held-off control drifts to where the pump's held-off leakage "
-        "and the VCO input's gate current balance, at up to about 1.1 mV/ms at ff, 85 C "
-        "(benches/drift.sp, make drift on the tree of commit 80a16be, doc/lock_variants.rst). It "
+        "and the VCO input's gate current balance, at ff, 85 C by up to 1.1 mV/ms upward from "
+        "0.35 V and 5.5 mV/ms downward from 0.8 V (benches/drift.sp, make drift on the tree of commit 80a16be, doc/lock_variants.rst). It "
         "settles at 0.357 to 0.535 V at the four corners of the electrical characteristics, within "
         "0.4 s at ff and up to 29 s at "
         "ss, so the loop waits near its lock point. From the farthest of these, 0.357 V at ss, 0.23 V "

@@ -67,9 +67,11 @@ no gate current.
 signoff reads the extracted MOS with pre_layout=0, which leaves out the kit's overlap and gate
 charge, so the vcokit bench also reads the lock point with pre_layout=1 (the kit's reading).
 The pump benches and lock runs in that reading, and the six crossings of the specification's
-ranges in both readings, are recorded in doc/crossings.rst. Every row holds there, with a lock
-time of up to 3.82 us (ss devices at 1.08 V and 85 C in the kit's reading, where Kv falls to
-279 MHz/V) and a phase margin of at least 47.0 deg.
+ranges in both readings, are recorded in doc/crossings.rst. At the crossings the block benches
+ran in both readings without mismatch, and the lock bench at five of the twelve crossing and
+reading pairs. Every row that those runs carry holds, with a lock time of up to 3.82 us (ss
+devices at 1.08 V and 85 C in the kit's reading, where Kv falls to 279 MHz/V) and a phase margin
+of at least 47.0 deg from benches/loopcalc.py.
 
 The lock detector's logic rows are met: its bench around the model finds no failure, its reset
 test on the synthesised netlist no unknown output, and the ORFS flow at a 1.9 ns clock leaves
@@ -124,9 +126,10 @@ The lock detector also holds the pfd in reset while ref is absent: its ref_activ
 so after reset the pfd waits for the first ref edge. A lost reference therefore leaves the
 control voltage near its lock point, and the loop relocks by itself when ref returns (0.83 us at
 ff, doc/lock_variants.rst); the system need not assert rst_n on lock loss. Over a long loss the
-held-off control drifts, at up to about 1.1 mV/ms at ff, 85 C, to where the pump's held-off
-leakage and the VCO input's gate current balance: 0.357 to 0.535 V at the four CI corners,
-within 0.4 s at ff and up to 29 s at ss (make drift). From the farthest of these, 0.357 V at
+held-off control drifts to where the pump's held-off leakage and the VCO input's gate current
+balance, at ff, 85 C by up to 1.1 mV/ms upward from 0.35 V and 5.5 mV/ms downward from 0.8 V.
+It settles at 0.357 to 0.535 V at the four CI corners, within 0.4 s at ff and up to 29 s at ss
+(make drift). From the farthest of these, 0.357 V at
 ss, 0.23 V under the lock point, the loop relocked in 1.98 us once ref returned, against 2.94 us
 from 0 V (doc/lock_variants.rst).
 

@@ -186,7 +186,7 @@ With the parameters of ff, 1.32 V, 85 C (tests/cases/model_ff.params, make vddh-
 
 Five lock-bench variants at ff, 1.32 V, 85 C are recorded in doc/lock_variants.rst (extracted core). With ref stopped for 2 us the lock detector holds the pfd in reset, vc1 stays near its lock point and the loop relocks by itself once ref returns. With vddh ramping at the allowed 0.05 V/us after lock, the lock flag holds, but the correction pulse that the ramp needs every reference cycle puts tens of millivolts of ripple on vctrl and hundreds of picoseconds of period deviation on clkout, so the in-lock figures above hold on a steady vddh only. The same holds with vddh rising from 0 V after vdd and dropping to 0 V while the loop runs, through the range where C1 leaves strong inversion: the flag stays set with about 2 ns of fb lead or lag. With vddh up before vdd, the loop locks 1.54 us after vdd, and the hv gate carries up to 47 mV more than 3.3 V for 1.67 us, as at every start.
 
-Over a long reference loss the held-off control drifts to where the pump's held-off leakage and the VCO input's gate current balance, at up to about 1.1 mV/ms at ff, 85 C (benches/drift.sp, make drift on the tree of commit 80a16be, doc/lock_variants.rst). It settles at 0.357 to 0.535 V at the four corners of the electrical characteristics, within 0.4 s at ff and up to 29 s at ss, so the loop waits near its lock point. From the farthest of these, 0.357 V at ss, 0.23 V under the lock point, the loop relocked in 1.98 us once ref returned, against 2.94 us from 0 V. At fs, 1.2 V, 27 C the control settles at 0.275 V, so with vddh at 3.6 V a loss of more than about 3 s leaves 3.33 V across the hv gate; this is an open item.
+Over a long reference loss the held-off control drifts to where the pump's held-off leakage and the VCO input's gate current balance, at ff, 85 C by up to 1.1 mV/ms upward from 0.35 V and 5.5 mV/ms downward from 0.8 V (benches/drift.sp, make drift on the tree of commit 80a16be, doc/lock_variants.rst). It settles at 0.357 to 0.535 V at the four corners of the electrical characteristics, within 0.4 s at ff and up to 29 s at ss, so the loop waits near its lock point. From the farthest of these, 0.357 V at ss, 0.23 V under the lock point, the loop relocked in 1.98 us once ref returned, against 2.94 us from 0 V. At fs, 1.2 V, 27 C the control settles at 0.275 V, so with vddh at 3.6 V a loss of more than about 3 s leaves 3.33 V across the hv gate; this is an open item.
 
 ## Drawn core
 
