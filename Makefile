@@ -15,7 +15,7 @@ PYTHON ?= python3
 # Debian's python3 carries the plotting packages that .ci/run installs
 PLOT_PYTHON ?= /usr/bin/python3
 
-.PHONY: all netlist rtl gds picture typical corners unit test layout model lockdetect datasheet droop-compare vddh-sweep drift clean
+.PHONY: all netlist rtl gds picture typical corners unit test layout model model-cases lockdetect datasheet droop-compare vddh-sweep drift clean
 
 all: netlist rtl
 
@@ -102,6 +102,14 @@ droop-compare: netlist gds
 # Block simulations, the model in Icarus and Verilator, one transistor acquisition
 model: netlist rtl gds
 	signoff sim $(CONFIG) model --corner $(TT) -j 2
+
+# The model's includes in tests/cases, generated from the parameter files there
+MODEL_CASES := model_tt model_ff
+model-cases:
+	for case in $(MODEL_CASES); do \
+	  mkdir -p tests/cases/$$case && \
+	  $(PYTHON) benches/model.py --write-include tests/cases/$$case.params tests/cases/$$case || exit 1; \
+	done
 
 # vddh tone sweep and ramps on the model at tt, into build/vddh_records.txt
 vddh-sweep:

@@ -5,8 +5,9 @@ import argparse
 import math
 import os
 import sys
-from array import array
 from bisect import bisect_left, bisect_right
+
+import numpy as np
 
 TARGET_HZ = 200e6
 TOLERANCE = 0.005
@@ -28,7 +29,7 @@ def vector_name(name):
 
 
 def parse_header(data, path):
-    """Return (variable names, points, data offset, "binary" or "values")."""
+    """Return (variable names, points, data offset, "binary" or "values", numpy dtype)."""
     if not data.startswith(b"Title:"):
         raise MeasureError(f"{path}: not an ngspice raw file (no 'Title:' line)")
     fields = {}
@@ -70,68 +71,68 @@ def parse_header(data, path):
         raise MeasureError(f"{path}: no valid 'No. Points' line") from None
     if points < 2:
         raise MeasureError(f"{path}: {points} points")
-    if "complex" in fields.get("Flags", "").lower():
-        raise MeasureError(f"{path}: complex data, a transient run is expected")
-    return names, points, position, kind
+    # ngspice writes the host's byte order, which is little-endian on every machine we run
+    dtype = np.dtype("<c16" if "complex" in fields.get("Flags", "").lower() else "<f8")
+    return names, points, position, kind, dtype
 
 
-def read_raw(path):
-    """Read the first plot of an ngspice raw file into a dict of vectors."""
+def read_plot(path):
+    """First plot of an ngspice raw file, as a dict of numpy vectors by lower-case node name."""
     try:
         with open(path, "rb") as handle:
             data = handle.read()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from None
 
-    names, points, offset, kind = parse_header(data, path)
+    names, points, offset, kind, dtype = parse_header(data, path)
     width = len(names)
 
     if kind == "binary":
-        size = points * width * 8
-        body = data[offset:offset + size]
-        if len(body) < size:
-            raise MeasureError(f"{path}: truncated, {len(body)} of {size} data bytes")
+        size = points * width * dtype.itemsize
+        if len(data) - offset < size:
+            raise MeasureError(f"{path}: truncated, {len(data) - offset} of {size} data bytes")
         rest = data[offset + size:]
         if rest.strip() and not rest.startswith(b"Title:"):
             raise MeasureError(f"{path}: unexpected bytes after the last point")
-        values = array("d")
-        values.frombytes(body)
-        if sys.byteorder == "big":
-            values.byteswap()
-        columns = [values[k::width] for k in range(width)]
+        table = np.frombuffer(data, dtype, points * width, offset).reshape(points, width)
     else:
-        tokens = []
-        for line in data[offset:].decode("ascii", "replace").splitlines():
-            if line[:1].isalpha():
-                break
-            tokens.extend(line.split())
-        if len(tokens) < points * (width + 1):
-            raise MeasureError(f"{path}: truncated, {len(tokens)} of {points * (width + 1)} values")
-        columns = [[] for _ in names]
+        if dtype.kind == "c":
+            raise MeasureError(f"{path}: complex values in text form are not read")
+        # each point is its index and then its values, all separated by white space
+        size = points * (width + 1)
+        tokens = data[offset:].split()[:size]
+        if len(tokens) < size:
+            raise MeasureError(f"{path}: truncated, {len(tokens)} of {size} values")
         try:
-            for point in range(points):
-                row = tokens[point * (width + 1):(point + 1) * (width + 1)]
-                if int(row[0]) != point:
-                    raise ValueError
-                for k in range(width):
-                    columns[k].append(float(row[k + 1]))
+            table = np.array(tokens, dtype=float).reshape(points, width + 1)
         except ValueError:
-            raise MeasureError(f"{path}: bad value near point {point}") from None
+            raise MeasureError(f"{path}: bad value in the data") from None
+        if not np.array_equal(table[:, 0], np.arange(points)):
+            raise MeasureError(f"{path}: points out of order")
+        table = table[:, 1:]
 
     vectors = {}
-    for name, column in zip(names, columns):
-        vectors.setdefault(vector_name(name), column)
-
-    missing = [name for name in VECTORS if name not in vectors]
-    if missing:
-        raise MeasureError(f"{path}: no vector {', '.join(missing)} (has {', '.join(names)})")
-    for name in VECTORS:
-        if not all(math.isfinite(value) for value in vectors[name]):
-            raise MeasureError(f"{path}: vector {name} holds a value that is not finite")
-    time = vectors["time"]
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time goes backwards")
+    for k, name in enumerate(names):
+        vectors.setdefault(vector_name(name), table[:, k])
     return vectors
+
+
+def read_raw(path):
+    """The lock bench's vectors from the first plot of a transient raw file, as lists."""
+    plot = read_plot(path)
+    missing = [name for name in VECTORS if name not in plot]
+    if missing:
+        raise MeasureError(f"{path}: no vector {', '.join(missing)} (has {', '.join(plot)})")
+    if any(vector.dtype.kind == "c" for vector in plot.values()):
+        raise MeasureError(f"{path}: complex data, a transient run is expected")
+    for name in VECTORS:
+        if not np.isfinite(plot[name]).all():
+            raise MeasureError(f"{path}: vector {name} holds a value that is not finite")
+    time = plot["time"]
+    if (np.diff(time) < 0).any():
+        raise MeasureError(f"{path}: time goes backwards")
+    # the measurements below walk the vectors point by point, which is quicker on lists
+    return {name: vector.tolist() for name, vector in plot.items()}
 
 
 # Edges

@@ -1,4 +1,4 @@
-"""Linear loop margin and lock-time comparison from the model's parameter file."""
+"""The model's parameter file and its SystemVerilog include, the linear loop margin and the lock-time comparison."""
 
 import cmath
 import math
@@ -93,6 +93,55 @@ def write_params(path, scalars, tables, title):
             handle.write(f"table {name} {len(tables[name])}\n")
             for x, y in tables[name]:
                 handle.write(f"{x:.6e} {y:.6e}\n")
+
+
+def camel(name):
+    return "".join(word[:1].upper() + word[1:] for word in name.split("_"))
+
+
+def write_include(path, scalars, tables, title):
+    """SystemVerilog constants and tables of the model, for nostarve_params.svh.
+
+    Scalars become localparam reals named in CamelCase (t_rst_s is TRstS).
+    The tables sit one after another in table_x and table_y; each table's
+    name is its index into table_first and table_rows (c1_f is C1F).
+    """
+    missing = [name for name in SCALARS if name not in scalars]
+    missing += [name for name in TABLES if name not in tables]
+    if missing:
+        raise ParamError(f"{path}: missing {', '.join(missing)}")
+    for name in TABLES:
+        points = tables[name]
+        if len(points) < 2 or any(x1 <= x0 for (x0, _), (x1, _) in zip(points, points[1:])):
+            raise ParamError(f"table {name} has under 2 rows or does not rise in x")
+    values = [scalars[name] for name in SCALARS] + [v for name in TABLES for point in tables[name] for v in point]
+    if not all(math.isfinite(value) for value in values):
+        raise ParamError("a parameter is not a finite number")
+
+    # repr gives the shortest text that reads back as the same double
+    lines = [f"// {line}" for line in title.splitlines()]
+    lines += ["", "// Scalars"]
+    lines += [f"localparam real {camel(name)} = {scalars[name]!r};" for name in SCALARS]
+    firsts, rows = [], []
+    for name in TABLES:
+        firsts.append(sum(rows))
+        rows.append(len(tables[name]))
+    lines += ["", "// Tables"]
+    lines += [f"localparam int {camel(name)} = {k};" for k, name in enumerate(TABLES)]
+    lines += [f"localparam int Tables = {len(TABLES)}, TableRows = {sum(rows)};",
+              f"int table_first [Tables] = '{{{', '.join(map(str, firsts))}}};",
+              f"int table_rows [Tables] = '{{{', '.join(map(str, rows))}}};"]
+    for column, label in ((0, "x"), (1, "y")):
+        lines.append(f"real table_{label} [TableRows] = '{{")
+        for k, name in enumerate(TABLES):
+            lines.append(f"  // {name}")
+            text = [repr(point[column]) for point in tables[name]]
+            for start in range(0, len(text), 6):
+                last = k == len(TABLES) - 1 and start + 6 >= len(text)
+                lines.append("  " + ", ".join(text[start:start + 6]) + ("" if last else ","))
+        lines.append("};")
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write("\n".join(lines) + "\n")
 
 
 # Tables

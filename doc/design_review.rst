@@ -66,7 +66,8 @@ or test now covers each case, and says so plainly where nothing runs it yet.
      - The detector judged distances only at ref edges, so with ref stopped it held lock high.
      - medium
      - A miss also counts when no ref edge comes within 12 clkout cycles, or when two fb edges
-       come with no ref edge between them.
+       come with no ref edge between them. The timeout now counts four fb edges (25 to 32
+       clkout cycles), longer than a reference period at the fastest clkout.
      - The RTL's Icarus testbench runs ref stopped high, ref stopped low and fb stopped. The
        lockdetect_bench row around the model is not built yet.
    * - DR7
@@ -124,8 +125,10 @@ plan as written.
      - power_uw is the simulated supply power plus the detector's power. Until the detector's
        flow reports its power at 200 MHz with in-lock activity, its 150 uW budget ceiling is
        added in its place.
-     - lock bench at tt prints power_analog_uw, detector_allowance_uw and power_uw. The flow's
-       report is not built yet (pending).
+     - lock bench at tt prints power_analog_uw, detector_allowance_uw and power_uw. The flow
+       prints the detector's power_uw with the activity of an in-lock simulation of its routed
+       netlist, the row lockdetect_power holds it under the allowance, and the goal
+       power_in_lock_uw holds the analog power plus that figure under 500 uW.
    * - R3
      - The detector runs from clkout, which reaches 250 to 290 MHz while the pump is on and more
        from a high vctrl. A flow constrained to 5 ns can pass with zero slack while the counters

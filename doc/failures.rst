@@ -500,3 +500,152 @@ fewer than five clkout rises after its 20 ns of settling, so the ring ran below 
 there, and the bench gave no value (signoff sim on a scratch configuration, 2026-12-24). The
 search runs now last 100 ns, enough for a ring down to about 63 MHz, and the bench then gave a
 value at all six crossings in both readings.
+
+Phase noise from the VCO bias chain
+-----------------------------------
+
+The phase-noise estimate misses its stretch goal of -95 dBc/Hz, and its bias term (L3) is the
+largest of the three at tt. We split that term by device with a copy of the pnoise run folder
+that adds a noise run with one summary point at the lock point. At tt, 1.2 V, 27 C the bias
+chain's share of stage A's current noise at 1 MHz divides as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Share of the bias noise
+   * - Pump's offset leg: R1 (gate filter), MO1, MD1, MR1 and MR4
+     - 43% (R1 20%, MO1 14%, MD1 7%)
+   * - MPD
+     - 34%
+   * - MPM
+     - 10%
+   * - MND
+     - 8%
+   * - MIN
+     - 3%
+   * - RS
+     - 1%
+
+The signal reaches ioff through MIN's degenerated transconductance of about 30 uS (gm 36 uS at
+4.9 uA, RS 5.6 kohm), while MPD's gm is 84 uS and MO1's 61 uS, so the noise currents of the
+diode and of the offset leg at ioff dominate. R1 and C3 put the offset leg's gate pole near 3 MHz
+and do not filter at 1 MHz. With Kv held, the transconductance is fixed, and only a larger ratio
+of MPD to the stage's MPS lowers those two parts against the signal. The areas of MIN and RS can
+gain at most the 4% that they make.
+
+Three resized chains were tried. Each is the extracted vco netlist of the pnoise and vco run
+folders, edited by hand, with devices repeated for a ratio and MIN's width and RS's length
+changed. They ran in plain ngspice on copies of the folders of signoff sim pnoise (four CI corners)
+and vco (tt and ss, 1.08 V, -40 C) on the tree of commit 283ed03, and the unchanged copies read
+the same figures as those runs. Nothing was drawn. The power is that of MPD and MPM at the lock
+point from the pnoise run at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain
+     - pn at tt (dBc/Hz)
+     - pn at ss, 1.08 V, -40 C (dBc/Hz)
+     - Lock point, tt and ss (V)
+     - Kv, tt and ss (MHz/V)
+     - MPD and MPM at tt (uW)
+   * - Present design
+     - -86.95
+     - -83.19
+     - 0.508, 0.586
+     - 516, 490
+     - 28.5
+   * - 1: MPM 8u/1u and MND 4u/1u (NMOS side 2:1)
+     - -87.27
+     - -83.25
+     - 0.508, 0.586
+     - 516, 491
+     - 42.8
+   * - 2: MPD 8u/1u (PMOS side 2:1), MIN 12u/3.5u, RS 36 squares
+     - -89.19
+     - -83.61
+     - 0.521, 0.619
+     - 542, 424
+     - 42.7
+   * - 3: chains 1 and 2 together
+     - -89.73
+     - -83.69
+     - 0.522, 0.619
+     - 542, 424
+     - 57.0
+
+Chain 1 leaves the lock point as it is and gains 0.3 dB, since the mirror makes less than a fifth
+of the bias noise. Chains 2 and 3 take MIN to 16.8 uA at tt, and the offset current of 6.9 uA then
+sets a smaller part of the lock point. Over the corners Kv then moves by -14% at ss, 1.08 V, -40 C
+and by +23% at ff, 1.08 V, 85 C (587 against 476 MHz/V, lock point 0.439 V; at ff, 1.32 V, 85 C
+501 against 490 MHz/V and 0.553 V). No MIN and RS pair on the grid of DC sweeps (MIN 3u to 30u
+wide and 1.5u to 7u long, RS 6 to 60 squares) kept Kv within 10% at both of those corners.
+benches/loopcalc.py with estimated nominal passives (R1 5.1 kohm, R2 2.3 kohm, C1 60 pF, C2
+2.4 pF, C3 0.49 pF, Icp 37.5 uA) loses 2.0 deg of margin from 476 to 590 MHz/V. Chain 3 at ff,
+1.08 V, 85 C reads -89.35 dBc/Hz against -86.44. The vco bench copy at tt agrees (chain 3: 0.523
+V, 551.5 MHz/V, core power 251.9 against 222.7 uW, so 29.2 uW more), and f0 at 0 V control falls
+from 113 to 54 MHz.
+
+None was taken into the design, because the gain at ss, 1.08 V, -40 C is 0.5 dB at best. The
+stage's own terms set that corner. From the same runs, L1 and L2 alone read -93.65 dBc/Hz at tt
+(L1 -94.71) and -84.05 at ss, 1.08 V, -40 C (L1 -85.23, with 1.61 uA in the stage at its switching
+point against 7.57 uA at tt). Removing the bias noise entirely would gain 0.86 dB at ss, and
+-95 dBc/Hz at tt needs a quieter ring stage, since its white term alone is above it.
+
+The lock detector's power, third attempt
+----------------------------------------
+
+The detector now runs only its six samplers and synchronisers on clkout, and the other 14
+registers (edge history, reference age, ref_active, ref_absent, double_pending and the lock
+state) behind one sg13g2_lgcp_1 that opens on the cycles with a ref or fb edge in flight, three
+of every eight in lock. Over 100,000 random reference cycles in Icarus (lock set and cleared 267
+times) its outputs matched an ungated copy cycle for cycle. Two steps of the way failed.
+
+The first version counted the reference timeout in clkout cycles, from a toggle flip-flop and a
+4-bit age behind a second gate. With the flow's default clock tree it read 269.3 uW in lock, of
+which the tree took 118.6 uW (15 sg13g2_buf_4), and with a tree of sg13g2_buf_1 197.8 uW. The
+age alone took about 53 uW: 12.9 uW for the toggle, 10.5 uW for its gate, 18.6 uW for the four
+age registers and 7.2 uW for their tree. The timeout now counts fb edges, which already open
+the gate, and fires on the fourth one with no ref edge, 25 to 32 clkout cycles after the last
+ref edge. Three edges can come 17 cycles after a ref edge, which at 1.9 ns is under one
+reference period, and a unit case with clkout at 1.9 ns and fb at clkout / 8 sees ref_active
+fall 19 times with that count. With fb edges as its only time base the timeout could not fire
+while fb was stopped too, and that design (139.7 uW, below) failed the unit case with ref and
+fb both stopped, since lock stayed high. fb holds a level for four clkout cycles, so five equal
+samples in the synchroniser, three more registers on clkout, now mean that fb has stopped. They
+open the gate, and a 3-bit count of those cycles stands in for an fb edge every eight. Lock then
+falls 366 ns after the last edge with both stopped, against 131 ns with the 12-cycle timeout, and
+the case's window moved from 125 to 140 ns to 345 to 375 ns for the longer timeout. A first
+form of the stopped-fb test took the newest sample from the falling-edge register into the
+gate's enable, which left that path half a clkout cycle, and the flow failed setup by 0.175 ns
+at the slow corner (179.4 uW). The test now takes its five samples from the synchroniser's
+rising-edge registers, a full cycle ahead of the gate's latch, and closes with 0.139 ns (make
+lockdetect on commit c3c90b7).
+
+The longer timeout holds the pump's dn pulse for longer when ref stops. On the model at tt the
+dn current pulls vctrl to 0.184 V and slows fb, so ref_active falls 243 ns after the last ref
+rise, and lockdetect_bench's check now waits 250 ns after the last ref fall instead of 200. In
+the transistor run of the reference loss at ff, 1.32 V, 85 C (lock_refloss on a scratch
+configuration, with the RTL of commit 4722460) the lowest vc1 is 0.432 V, the hv gate never
+carries more than 3.3 V, vctrl stays within 0.291 and 0.565 V, and the flag is set again 1.35 us
+after ref returns. The recorded run with the 12-cycle timeout read 0.416 V, 0 ns, 0.269 to
+0.442 V and 0.83 us.
+
+With the default clock tree the final design read 200.3 uW, 90.8 uW of it in the tree (11
+sg13g2_buf_4). Built from sg13g2_buf_1 alone, without insertion delay or dummy loads, the tree
+takes 28.5 uW and the detector without the stopped-fb count 139.7 uW (lockdetect_flow on
+commit 2fa0b89). With the count the detector reads 176.2 uW, 36.4 uW of it in the tree (make
+lockdetect on commit c3c90b7), so the goal of 150 uW is still missed after this
+third attempt. The analog blocks and the detector take 434.6 uW at tt together (258.4 uW from the
+lock bench), within the specification's 500 uW. The flow now takes
+the activity from an Icarus run of its routed netlist in lock on the kit's cell models with its
+typical delays, and counts each flip-flop's CLK power once. The vectorless figure of the same
+netlist is 362.2 uW.
+
+The same routed netlist in ngspice at tt, 1.2 V, 27 C (logic/spice_check.sh: the kit's cell
+netlists from sg13g2_stdcell.spice, each net's wire capacitance from the flow's SPEF, the
+stimulus of the activity run, vdd current averaged from 0.7 to 1.7 us with the flag set) draws
+121.3 uW, so the flow's 139.7 uW reads 15% high. This check ran on the netlist without the
+stopped-fb count and was not repeated on the final one. The kit's cell netlists carry none of the
+wiring inside the cells, which the liberty's power tables include.

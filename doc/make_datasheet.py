@@ -571,9 +571,10 @@ def build(args):
         analog = power[0][1] - DETECTOR_ALLOWANCE_UW
         add(f"The lock bench's power in lock adds {DETECTOR_ALLOWANCE_UW} uW for the lock detector, "
             f"which d_cosim simulates without drawing current. The detector's own flow reports "
-            f"{detector[0][1]:.1f} uW at 200 MHz in lock (row lockdetect_power; OpenSTA, with the "
-            f"inputs' in-lock activity propagated vectorless), so the whole IP takes about "
-            f"{analog + detector[0][1]:.0f} uW at tt ({analog:.1f} uW analog plus "
+            f"{detector[0][1]:.1f} uW at 200 MHz in lock (row lockdetect_power; OpenSTA on the "
+            f"routed netlist, with the activity of an in-lock simulation of that netlist and each "
+            f"flip-flop's clock power counted once), so the whole IP takes "
+            f"{analog + detector[0][1]:.1f} uW at tt ({analog:.1f} uW analog plus "
             f"{detector[0][1]:.1f} uW), against the specification's 500 uW.")
         add("")
     add("| Bench | Netlists |")

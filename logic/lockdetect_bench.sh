@@ -4,19 +4,19 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/lockdetect/bench}
-params=$root/tests/cases/model_tt.params
+include=$root/tests/cases/model_tt
 
 fail() { echo "lockdetect_bench: $*" >&2; exit 1; }
 
 for tool in iverilog vvp; do
   command -v "$tool" >/dev/null || fail "missing tool: $tool"
 done
-test -s "$params" || fail "missing parameter file: $params"
+test -s "$include/nostarve_params.svh" || fail "missing model include: $include/nostarve_params.svh"
 mkdir -p "$work"
 
-iverilog -g2012 -o "$work/bench.vvp" "$root/model/lockdetect_bench.sv" \
+iverilog -g2012 -I"$include" -o "$work/bench.vvp" "$root/model/lockdetect_bench.sv" \
   "$root/model/nostarve_model.sv" "$root/rtl/lockdetect.sv" || fail "iverilog failed"
-vvp -n "$work/bench.vvp" +nostarve_params="$params" > "$work/bench.log" 2>&1 \
+vvp -n "$work/bench.vvp" > "$work/bench.log" 2>&1 \
   || { cat "$work/bench.log" >&2; fail "vvp failed"; }
 cat "$work/bench.log"
 

@@ -20,29 +20,25 @@ mkdir -p "$work"
 cd "$work"
 
 # Synthesis
-# The platform's dont-use register is kept out, as in the flow. The assert
-# stops the test if any generic cell is left unmapped.
+# The kit's cells are read as blackboxes first, so that the RTL's clock gates
+# become sg13g2_lgcp_1 as in the flow. The platform's dont-use register is kept
+# out, as in the flow. The asserts stop the test if any generic cell is left
+# unmapped or a clock gate is missing.
 yosys -q -l yosys.log -p "
-  read_slang $root/rtl/lockdetect.sv --top lockdetect
+  read_liberty -lib $liberty
+  read_slang -D SYNTHESIS $root/rtl/lockdetect.sv --top lockdetect
   synth -top lockdetect -flatten
   dfflibmap -liberty $liberty -dont_use sg13g2_dfrbp_2
   abc -liberty $liberty
   hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
   opt_clean -purge
   select -assert-none t:\$*
+  select -assert-min 1 t:sg13g2_lgcp_1
   write_verilog -noattr -noexpr lockdetect_gates.v
 " > /dev/null || fail "yosys failed, see $work/yosys.log"
 
 # Cell models
-# Icarus rejects the kit's ifnone conditions on edge-sensitive paths, so a copy
-# without them is simulated. The paths have zero delay and the functions are
-# untouched.
-awk '/^[[:space:]]*ifnone[[:space:]]*$/ {
-       getline path
-       if (path ~ /(posedge|negedge)/) next
-       print; print path; next
-     }
-     { print }' "$models/sg13g2_stdcell.v" > sg13g2_stdcell_icarus.v
+awk -f "$root/logic/icarus_cells.awk" "$models/sg13g2_stdcell.v" > sg13g2_stdcell_icarus.v
 
 # Simulation
 iverilog -g2012 -o reset_tb.vvp "$root/tests/lockdetect_reset_tb.sv" lockdetect_gates.v \

@@ -135,9 +135,9 @@ module lockdetect_bench;
     @(negedge ref_in);
     ref_run = 1'b0;
     event_time = last_ref_rise;
-    #200;
+    #250;
     if (ref_active !== 1'b0)
-      fail("ref lost: ref_active still high 200 ns after the last ref edge");
+      fail("ref lost: ref_active still high 250 ns after the last ref fall");
     expect_drop("ref lost", event_time, 300.0);
     vc1_held = vc1;
     #1800;

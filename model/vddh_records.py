@@ -10,6 +10,11 @@ import sys
 from bisect import bisect_left, bisect_right
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import loopcalc  # noqa: E402
+import model  # noqa: E402
+
 SOURCES = [os.path.join(ROOT, "model", "vddh_tb.sv"),
            os.path.join(ROOT, "model", "nostarve_model.sv"),
            os.path.join(ROOT, "rtl", "lockdetect.sv")]
@@ -33,30 +38,17 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def build(folder):
-    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-O1", "--top-module", "vddh_tb",
-               "-Mdir", folder, "-o", "vddh_tb", "--build-jobs", "1", *SOURCES]
+def build(folder, include):
+    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-O1", f"-I{include}",
+               "--top-module", "vddh_tb", "-Mdir", folder, "-o", "vddh_tb", "--build-jobs", "1", *SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise RecordError(f"verilator failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return os.path.join(folder, "vddh_tb")
 
 
-def corner_vddh(params):
-    """The capacitor rail of the parameter file's corner, the top of the ramps."""
-    with open(params) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) == 2 and words[0] == "vddh":
-                try:
-                    return float(words[1])
-                except ValueError:
-                    break
-    raise RecordError(f"{params} has no vddh line")
-
-
-def simulate(binary, params, out, args):
-    command = [binary, f"+nostarve_params={params}", f"+out={out}", *args]
+def simulate(binary, out, args):
+    command = [binary, f"+out={out}", *args]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise RecordError(f"{' '.join(command)} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
@@ -126,13 +118,15 @@ def main():
              f"{CYCLES} reference cycles from 1 us after the tone starts",
              "tone_mhz period_dev_ps ripple_mv lock_held windows"]
     try:
-        vddh_top = corner_vddh(args.params)
-        binary = build(os.path.join(args.out, "verilator"))
+        # the capacitor rail of the corner is the top of the ramps
+        vddh_top = loopcalc.read_params(args.params)[0]["vddh"]
+        model.write_include(os.path.abspath(args.params), os.path.join(args.out, model.INCLUDE))
+        binary = build(os.path.join(args.out, "verilator"), args.out)
         # the first row has no tone, for the loop's own ripple and period deviation
         for tone, level in [(1.0, 0.0)] + [(tone, TONE_MV) for tone in TONES_MHZ]:
             # at least two tone periods after the first microsecond of the tone
             stop = TONE_START_US + 1.0 + max(2.0 / tone, 3.0)
-            ref, fb, clk = simulate(binary, args.params, os.path.join(args.out, f"tone_{tone}_{level}.txt"),
+            ref, fb, clk = simulate(binary, os.path.join(args.out, f"tone_{tone}_{level}.txt"),
                                     ["+mode=tone", f"+tone_mhz={tone}", f"+tone_mv={level}",
                                      f"+tone_us={TONE_START_US}", f"+stop_us={stop}"])
             deviation, ripple, held, windows = tone_figures(ref, clk, TONE_START_US + 1.0, stop)
@@ -146,8 +140,7 @@ def main():
                   "vctrl_min_v vctrl_max_v"]
         for rate, reset_low in RAMPS:
             stop = RAMP_START_US + 2 * vddh_top / rate + 10.0 + 5.0
-            ref, fb, clk = simulate(binary, args.params,
-                                    os.path.join(args.out, f"ramp_{rate}_{reset_low}.txt"),
+            ref, fb, clk = simulate(binary, os.path.join(args.out, f"ramp_{rate}_{reset_low}.txt"),
                                     ["+mode=ramp", f"+ramp_v_per_us={rate}", f"+ramp_us={RAMP_START_US}",
                                      f"+vddh_top={vddh_top}", f"+stop_us={stop}", f"+reset_low={reset_low}"])
             during = [row for row in ref if row[0] >= RAMP_START_US]
@@ -160,7 +153,7 @@ def main():
                          f"{max(leads) if leads else math.nan:.3f} {min(leads) if leads else math.nan:.3f} "
                          f"{vmin:.4f} {vmax:.4f}")
             print(lines[-1], flush=True)
-    except RecordError as error:
+    except (RecordError, loopcalc.ParamError, OSError) as error:
         sys.exit(f"vddh_records: {error}")
 
     lines.append(f"# cpu_s {child_cpu() - start:.1f}")

@@ -134,29 +134,41 @@ module lockdetect_tb;
       $display("%s: lock fell %0.1f ns after the last edge", what, $realtime - since);
   endtask
 
+  // fb at clk/8, toggled every fourth rising clk edge while divided_fb is set
+  bit divided_fb = 1'b0;
+  int divided_count;
+  always @(posedge clk)
+    if (divided_fb) begin
+      divided_count++;
+      if (divided_count % 4 == 0)
+        fb_in = ~fb_in;
+    end
+
+  task automatic divide_fb(input real half_period);
+    clk_half = half_period;
+    divided_count = 0;
+    divided_fb = 1'b1;
+  endtask
+
+  task automatic stop_divided_fb;
+    divided_fb = 1'b0;
+    clk_half = 2.5;
+    fb_in = 1'b0;
+  endtask
+
   // clk off frequency with fb at clk/8 and ref at 25 MHz: lock must stay low
   task automatic off_frequency(input real half_period, input int count, input string what);
     restart();
-    fork
-      begin
-        clk_half = half_period;
-        repeat (count) begin
-          cycle(0.0, 1'b1, 1'b0);
-          if (lock === 1'b1) begin
-            failures++;
-            $display("FAIL %s: lock asserted at %0t", what, $realtime);
-            break;
-          end
-        end
+    divide_fb(half_period);
+    repeat (count) begin
+      cycle(0.0, 1'b1, 1'b0);
+      if (lock === 1'b1) begin
+        failures++;
+        $display("FAIL %s: lock asserted at %0t", what, $realtime);
+        break;
       end
-      forever begin
-        repeat (4) @(posedge clk);
-        fb_in = ~fb_in;
-      end
-    join_any
-    disable fork;
-    clk_half = 2.5;
-    fb_in = 1'b0;
+    end
+    stop_divided_fb();
   endtask
 
   int seed = 7;
@@ -262,12 +274,13 @@ module lockdetect_tb;
       expect_drop(last_ref_rise, "ref stopped low");
     join
 
-    // ref and fb stopped, so only two timeouts of 12 clk cycles drop lock
+    // ref and fb stopped, so only two timeouts of four fb periods counted in
+    // clk cycles drop lock
     restart();
     acquire(0.0, "before ref and fb stop");
     fork
-      repeat (6) cycle(0.0, 1'b0, 1'b0);
-      expect_drop(last_ref_rise, "ref and fb stopped", 125.0, 140.0);
+      repeat (12) cycle(0.0, 1'b0, 1'b0);
+      expect_drop(last_ref_rise, "ref and fb stopped", 345.0, 375.0);
     join
 
     // pfd held while ref is absent, from reset and after a loss, released on
@@ -287,8 +300,8 @@ module lockdetect_tb;
     cycles(10, 0.0);
     ref_running = 1'b0;
     expect_active(1'b1, "ref running in lock");
-    repeat (2) cycle(0.0, 1'b0, 1'b1);
-    expect_active(1'b0, "two cycles after ref stopped");
+    repeat (4) cycle(0.0, 1'b0, 1'b1);
+    expect_active(1'b0, "four cycles after ref stopped");
     cycle(0.0, 1'b0, 1'b1);
     fork
       cycle(0.0);
@@ -342,6 +355,17 @@ module lockdetect_tb;
     // 1% off over more than one beat of 4 us, so every phase passes the window
     off_frequency(2.5 * 1.01, 120, "clk period 1% long, fb at clk/8");
     off_frequency(2.5 / 1.01, 120, "clk period 1% short, fb at clk/8");
+
+    // ref_active holds while ref runs with clk at the fastest of acquisition
+    // and fb at clk / 8, so that fb edges pass at every phase of ref
+    restart();
+    divide_fb(0.95);
+    cycle(0.0, 1'b1, 1'b0);
+    ref_running = 1'b1;
+    repeat (40) cycle(0.0, 1'b1, 1'b0);
+    ref_running = 1'b0;
+    expect_active(1'b1, "ref running with clk at 1.9 ns");
+    stop_divided_fb();
 
     if (failures == 0)
       $display("PASS");

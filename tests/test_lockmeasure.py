@@ -377,6 +377,44 @@ class Failures(LockMeasureCase):
             handle.write(bytes(range(256)) * 4)
         self.fails("not an ngspice raw file")
 
+    def rewrite_header(self, old, new):
+        with open(self.raw, "rb") as handle:
+            data = handle.read()
+        with open(self.raw, "wb") as handle:
+            handle.write(data.replace(old, new, 1))
+
+    def points(self):
+        with open(self.raw, "rb") as handle:
+            return int(handle.read().split(b"No. Points: ")[1].split(b"\n")[0])
+
+    def test_wrong_point_count(self):
+        for change, message in ((1, "truncated"), (-1, "unexpected bytes after the last point")):
+            write_raw(self.raw, pll())
+            points = self.points()
+            self.rewrite_header(f"No. Points: {points}\n".encode(), f"No. Points: {points + change}\n".encode())
+            self.fails(message)
+        write_raw(self.raw, pll(), binary=False)
+        points = self.points()
+        self.rewrite_header(f"No. Points: {points}\n".encode(), f"No. Points: {points + 1}\n".encode())
+        self.fails("truncated")
+
+    def test_complex_data(self):
+        # complex points are twice as long, so half the count spans the same bytes
+        write_raw(self.raw, pll())
+        points = self.points()
+        self.assertEqual(points % 2, 0)
+        self.rewrite_header(b"Flags: real", b"Flags: complex")
+        self.rewrite_header(f"No. Points: {points}\n".encode(), f"No. Points: {points // 2}\n".encode())
+        self.fails("complex data, a transient run is expected")
+
+    def test_garbled_values(self):
+        write_raw(self.raw, pll(), binary=False)
+        self.rewrite_header(b"\n 5\t", b"\n 6\t")
+        self.fails("points out of order")
+        write_raw(self.raw, pll(), binary=False)
+        self.rewrite_header(b"\n 5\t", b"\n five\t")
+        self.fails("bad value")
+
     def test_missing_vector(self):
         write_raw(self.raw, pll(omit=("lock",)))
         self.fails("no vector lock")

@@ -123,6 +123,41 @@ class ParamFile(unittest.TestCase):
             loopcalc.read_params(self.write(lines))
 
 
+class Include(unittest.TestCase):
+    def setUp(self):
+        self.scalars, self.tables = loopcalc.read_params(TT_PARAMS)
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.folder.name, "nostarve_params.svh")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_values_read_back_exactly(self):
+        loopcalc.write_include(self.path, self.scalars, self.tables, "test")
+        with open(self.path) as handle:
+            text = handle.read()
+        self.assertIn(f"localparam real R1Ohm = {self.scalars['r1_ohm']!r};", text)
+        self.assertIn("localparam int C1F = 6;", text)
+        body = text.split("real table_x [TableRows] = '{")[1].split("};")[0]
+        xs = [float(word) for line in body.splitlines() if not line.strip().startswith("//")
+              for word in line.replace(",", " ").split()]
+        self.assertEqual(xs, [x for name in loopcalc.TABLES for x, _ in self.tables[name]])
+
+    def test_refuses_bad_tables(self):
+        self.tables["c1_f"][3] = (self.tables["c1_f"][2][0], 1e-12)
+        with self.assertRaisesRegex(loopcalc.ParamError, "c1_f"):
+            loopcalc.write_include(self.path, self.scalars, self.tables, "test")
+        self.assertFalse(os.path.exists(self.path))
+
+    def test_refuses_bad_scalars(self):
+        self.scalars["c2_f"] = math.inf
+        with self.assertRaisesRegex(loopcalc.ParamError, "finite"):
+            loopcalc.write_include(self.path, self.scalars, self.tables, "test")
+        del self.scalars["c2_f"]
+        with self.assertRaisesRegex(loopcalc.ParamError, "missing c2_f"):
+            loopcalc.write_include(self.path, self.scalars, self.tables, "test")
+
+
 class LockError(unittest.TestCase):
     def test_worse_simulator(self):
         self.assertAlmostEqual(loopcalc.lock_error_pct([2.2, 2.6], 2.0), 30.0)

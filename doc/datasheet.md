@@ -17,7 +17,7 @@ ref ──► ┌─────┐ up_n ┌────────────
 lockdetect (SystemVerilog): ref, fb, clkout, rst_n ─► lock
 ```
 
-Every figure below comes from the clean-clone CI run of commit ebdd153 (build/signoff/nostarve), unless its table names another run. The vco, outbuf and first dff are simulated from their extracted netlists (Magic, capacitance only), and each table and plot names the netlists of its bench.
+Every figure below comes from the clean-clone CI run of commit e817a44 (build/signoff/nostarve), unless its table names another run. The vco, outbuf and first dff are simulated from their extracted netlists (Magic, capacitance only), and each table and plot names the netlists of its bench.
 
 ## Pins
 
@@ -78,8 +78,8 @@ Every lock run starts from 0 V control. The status is the sign-off tool's verdic
 | Lock time of the real-number model against the transistors | at most 20 | % | 1.55 | 0.02 | 1.56 | 1.73 | model | met |
 | Lock detector bench around the model, failed checks | at most 0 |  | 0 |  |  |  | lockdetect_bench | met |
 | Lock detector reset test in Icarus, unknown outputs | at most 0 |  | 0 |  |  |  | lockdetect_reset | met |
-| Lock detector worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | 0.341 |  |  |  | lockdetect_flow | met |
-| Lock detector worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | 0.122 |  |  |  | lockdetect_flow | met |
+| Lock detector worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | 0.139 |  |  |  | lockdetect_flow | met |
+| Lock detector worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | 0.07 |  |  |  | lockdetect_flow | met |
 | Lock detector routing violations | at most 0 |  | 0 |  |  |  | lockdetect_flow | met |
 | Current into cp with the pump held off, worst magnitude over 0.3 to 0.8 V | at most 20 | nA | 0.00348 | 0.000378 | 0.0973 | 0.0733 | pumpdc | met |
 | Up and down currents, worst \|Iup - Idn\| over their mean, 0.3 to 0.8 V | at most 5 | % | 1.76 | 1.99 | 2.43 | 3.92 | pumpdc | met |
@@ -94,9 +94,9 @@ Every lock run starts from 0 V control. The status is the sign-off tool's verdic
 | Control voltage at which the extracted core reaches 200 MHz, with the kit's overlap and gate charge kept (pre_layout=1) | 0.3 to 0.8 | V | 0.632 | 0.705 | 0.697 | 0.579 | vcokit | met |
 | First divider's output frequency over half the VCO's, with vctrl at vdd | 0.99 to 1.01 |  | 0.99993 | 0.99996 | 1 | 0.99993 | vco | met |
 | VCO phase noise estimate at 1 MHz offset at every corner | at most -95 (stretch) | dBc/Hz | -86.9 | -83.2 | -88 | -86.4 | pnoise | missed (stretch) |
-| Lock detector power in lock at 200 MHz, typical standard-cell corner | at most 150 (stretch) | uW | 435 |  |  |  | lockdetect_flow | missed (stretch) |
+| Lock detector power in lock at 200 MHz, typical standard-cell corner, with the activity of an in-lock simulation of the routed netlist | at most 150 (stretch) | uW | 176 |  |  |  | lockdetect_flow | missed (stretch) |
 
-The lock bench's power in lock adds 150 uW for the lock detector, which d_cosim simulates without drawing current. The detector's own flow reports 434.7 uW at 200 MHz in lock (row lockdetect_power; OpenSTA, with the inputs' in-lock activity propagated vectorless), so the whole IP takes about 693 uW at tt (258.4 uW analog plus 434.7 uW), against the specification's 500 uW.
+The lock bench's power in lock adds 150 uW for the lock detector, which d_cosim simulates without drawing current. The detector's own flow reports 176.2 uW at 200 MHz in lock (row lockdetect_power; OpenSTA on the routed netlist, with the activity of an in-lock simulation of that netlist and each flip-flop's clock power counted once), so the whole IP takes 434.6 uW at tt (258.4 uW analog plus 176.2 uW), against the specification's 500 uW.
 
 | Bench | Netlists |
 |---|---|
@@ -125,9 +125,9 @@ To show what the hv capacitor buys, the droop bench was also run with a twin loo
 
 | Corner | C1 | Gate area (um2) | vctrl at lock (V) | Drift in 1 us (mV) | Leakage (nA) | Droop at 0.3 V, magnitude (mV) | Run |
 |---|---|---|---|---|---|---|---|
-| tt 1.2 V 27 C | hv PMOS to vddh | 13440 | 0.508 | -0.0001 | -0.00624 | 0.0001 | clean-clone CI run of commit ebdd153 |
+| tt 1.2 V 27 C | hv PMOS to vddh | 13440 | 0.508 | -0.0001 | -0.00624 | 0.0001 | clean-clone CI run of commit e817a44 |
 | tt 1.2 V 27 C | thin-oxide NMOS to vss | 5500 | 0.508 | -0.3823 | -23.9 | 0.0485 | make droop-compare on commit ebdd153 |
-| ff 1.32 V 85 C | hv PMOS to vddh | 13440 | 0.565 | -0.0003 | -0.0187 | 0.0014 | clean-clone CI run of commit ebdd153 |
+| ff 1.32 V 85 C | hv PMOS to vddh | 13440 | 0.565 | -0.0003 | -0.0187 | 0.0014 | clean-clone CI run of commit e817a44 |
 | ff 1.32 V 85 C | thin-oxide NMOS to vss | 5500 | 0.565 | -3.7126 | -232 | 0.3730 | make droop-compare on commit ebdd153 |
 
 At tt 1.2 V 27 C the thin-oxide C1 droops 0.382 mV in 1 us and the hv array 0.0001 mV, against the specification's limit of 0.5 mV. At ff 1.32 V 85 C the thin-oxide C1 droops 3.71 mV in 1 us and the hv array 0.0003 mV, against the specification's limit of 0.5 mV.
@@ -136,7 +136,7 @@ The thin-oxide gate leaks into vc1 through its tunneling current, and the hv gat
 
 ## Records on the model and long transistor runs
 
-The vddh tone sweep and ramps are too long for transistors in CI and run on the model with the tt parameters (make vddh-sweep on commit ebdd153, make vddh-sweep; model). A tone of 0.5 mV peak-to-peak is applied on vddh, to which C1 is referred, and the period deviation and ripple are the worst over 10-cycle windows. The model has none of the transistors' own disturbances, so it reads lower than the lock bench does at 3 MHz.
+The vddh tone sweep and ramps are too long for transistors in CI and run on the model with the tt parameters (make vddh-sweep on commit e817a44, make vddh-sweep; model). A tone of 0.5 mV peak-to-peak is applied on vddh, to which C1 is referred, and the period deviation and ripple are the worst over 10-cycle windows. The model has none of the transistors' own disturbances, so it reads lower than the lock bench does at 3 MHz.
 
 | vddh tone (MHz) | Period deviation, 10 cycles (ps) | Control ripple (mV) | Lock held |
 |---|---|---|---|
@@ -160,7 +160,7 @@ The vddh tone sweep and ramps are too long for transistors in CI and run on the 
 | 0.2 | high | dropped, then set again | 12.790 / -12.861 | 0.3704 to 0.4867 |
 | 0.05 | low | low throughout | none | -0.2432 to 1.5232 |
 
-With the parameters of ff, 1.32 V, 85 C (tests/cases/model_ff.params, make vddh-sweep on commit ebdd153, make vddh-sweep; model), where vddh is 3.6 V:
+With the parameters of ff, 1.32 V, 85 C (tests/cases/model_ff.params, make vddh-sweep on commit e817a44, make vddh-sweep; model), where vddh is 3.6 V:
 
 | vddh tone (MHz) | Period deviation, 10 cycles (ps) | Control ripple (mV) | Lock held |
 |---|---|---|---|
@@ -190,7 +190,7 @@ Over a long reference loss the held-off control drifts to where the pump's held-
 
 ## Drawn core
 
-The core holds the vco, the outbuf and the first dff, drawn in Magic and checked by DRC, LVS and extraction in the drawn core's own sign-off run, the clean-clone CI run of commit ebdd153 (build/signoff/nostarve_core), whose verdict was PASS. Its three cells cover 820 um2 before placement.
+The core holds the vco, the outbuf and the first dff, drawn in Magic and checked by DRC, LVS and extraction in the drawn core's own sign-off run, the clean-clone CI run of commit e817a44 (build/signoff/nostarve_core), whose verdict was PASS. Its three cells cover 820 um2 before placement.
 
 | Cell | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
