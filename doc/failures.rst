@@ -328,7 +328,7 @@ and stopped with "timestep too small" at 1.65 us and 0.67 us, during acquisition
 reltol = 1e-4 as the lock bench does, and ran to their end.
 
 pumppfd spent most of its time on a ring that should have rested
------------------------------------------------------------------
+----------------------------------------------------------------
 
 pumppfd took 55.7 CPU seconds a sample at ss, 1.08 V, -40 C (plain ngspice on a copy of the
 run folder, 2026-12-24), too slow for 30 samples at four corners. The pump run held vctrl on a
@@ -453,7 +453,7 @@ as the pump benches do), and the same point then ran to 235.8 MHz at 0.8 V; a 1 
 ran it too, to the same frequency.
 
 The vco sweep's first point was too short for the kit's reading at ff
---------------------------------------------------------------------
+---------------------------------------------------------------------
 
 At ff, 1.32 V, 85 C in the kit's reading the ring runs at about 67 MHz with vctrl at 0 V, so
 the first point of the sweep (140 ns) held fewer than nine clkout edges after its 20 ns of
@@ -620,14 +620,14 @@ the case's window moved from 125 to 140 ns to 345 to 375 ns for the longer timeo
 form of the stopped-fb test took the newest sample from the falling-edge register into the
 gate's enable, which left that path half a clkout cycle, and the flow failed setup by 0.175 ns
 at the slow corner (179.4 uW). The test now takes its five samples from the synchroniser's
-rising-edge registers, a full cycle ahead of the gate's latch, and closes with 0.139 ns (make
-lockdetect on commit c3c90b7).
+rising-edge registers, a full cycle ahead of the gate's latch, and closes with 0.139 ns (lockdetect_flow in
+the clean-clone CI run of commit a508e31).
 
 The longer timeout holds the pump's dn pulse for longer when ref stops. On the model at tt the
 dn current pulls vctrl to 0.184 V and slows fb, so ref_active falls 243 ns after the last ref
 rise, and lockdetect_bench's check now waits 250 ns after the last ref fall instead of 200. In
 the transistor run of the reference loss at ff, 1.32 V, 85 C (lock_refloss on a scratch
-configuration, with the RTL of commit 4722460) the lowest vc1 is 0.432 V, the hv gate never
+configuration, with an interim RTL whose commit did not land) the lowest vc1 is 0.432 V, the hv gate never
 carries more than 3.3 V, vctrl stays within 0.291 and 0.565 V, and the flag is set again 1.35 us
 after ref returns. The recorded run with the 12-cycle timeout read 0.416 V, 0 ns, 0.269 to
 0.442 V and 0.83 us.
@@ -635,13 +635,13 @@ after ref returns. The recorded run with the 12-cycle timeout read 0.416 V, 0 ns
 With the default clock tree the final design read 200.3 uW, 90.8 uW of it in the tree (11
 sg13g2_buf_4). Built from sg13g2_buf_1 alone, without insertion delay or dummy loads, the tree
 takes 28.5 uW and the detector without the stopped-fb count 139.7 uW (lockdetect_flow on
-commit 2fa0b89). With the count the detector reads 176.2 uW, 36.4 uW of it in the tree (make
-lockdetect on commit c3c90b7), so the goal of 150 uW is still missed after this
+an interim commit that did not land). With the count the detector reads 176.2 uW, 36.4 uW of it in the tree (lockdetect_flow
+in the clean-clone CI run of commit a508e31), so the goal of 150 uW is still missed after this
 third attempt. The analog blocks and the detector take 434.6 uW at tt together (258.4 uW from the
 lock bench), within the specification's 500 uW. The flow now takes
 the activity from an Icarus run of its routed netlist in lock on the kit's cell models with its
 typical delays, and counts each flip-flop's CLK power once. The vectorless figure of the same
-netlist is 362.2 uW.
+netlist is 453.5 uW.
 
 The same routed netlist in ngspice at tt, 1.2 V, 27 C (logic/spice_check.sh: the kit's cell
 netlists from sg13g2_stdcell.spice, each net's wire capacitance from the flow's SPEF, the

@@ -43,7 +43,7 @@ vco bench finds at this corner in the CI run of commit e1fec76.
 
 The detector's reference timeout now fires on the fourth fb edge with no ref edge, 25 to 32
 clkout cycles, in place of 12 cycles. The same bench on a scratch configuration at ff_1p32V_85C,
-with the RTL of commit 4722460 (whose timeout runs as the present one while fb runs), read a
+with an interim RTL whose commit did not land (its timeout runs as the present one while fb runs), read a
 lowest vc1 of 0.432 V, 0 ns above 3.3 V across the hv gate, vctrl within 0.291 and 0.565 V
 during the loss, the flag set again 1.35 us after ref returns, and in lock after the relock
 -7.06 ps, 12.35 ps and 0.877 mV, in 1684 s of CPU. The table above is the run with the 12-cycle

@@ -26,7 +26,7 @@ lockdetect (SystemVerilog): ref, fb, clkout, rst_n ─► lock
 ## Results
 
 The figures below come from one `make test` run through .ci/run on a clean clone of commit
-e817a44 (2026-12-24, 27.5 min on 8 cores). The vco, outbuf and dffs are simulated from their
+a508e31 (2026-12-24, 25.5 min on 8 cores). The vco, outbuf and dffs are simulated from their
 extracted netlists (Magic, capacitance only) and the pfd, pump and loop filter from their
 schematics, so each row names the netlists in its bench. Every lock run starts from 0 V control.
 
@@ -76,8 +76,8 @@ of at least 47.0 deg from benches/loopcalc.py.
 
 The lock detector's logic rows are met: its bench around the model finds no failure, its reset
 test on the synthesised netlist no unknown output, and the ORFS flow at a 1.9 ns clock leaves
-0.14 ns of setup slack, 0.07 ns of hold slack and no routing violation (make lockdetect on
-commit c3c90b7). Six registers sample and synchronise ref and fb on clkout, three more mark a
+0.14 ns of setup slack, 0.07 ns of hold slack and no routing violation (lockdetect_flow in
+the same CI run). Six registers sample and synchronise ref and fb on clkout, three more mark a
 stopped fb, and the other seventeen sit behind one sg13g2_lgcp_1 that opens on the cycles with an
 edge in flight. The flow takes the detector's power from OpenSTA on the routed netlist, with the
 activity of an in-lock Icarus simulation of the same netlist annotated onto every pin and each

@@ -17,7 +17,7 @@ ref ──► ┌─────┐ up_n ┌────────────
 lockdetect (SystemVerilog): ref, fb, clkout, rst_n ─► lock
 ```
 
-Every figure below comes from the clean-clone CI run of commit e817a44 (build/signoff/nostarve), unless its table names another run. The vco, outbuf and first dff are simulated from their extracted netlists (Magic, capacitance only), and each table and plot names the netlists of its bench.
+Every figure below comes from the clean-clone CI run of commit a508e31 (build/signoff/nostarve), unless its table names another run. The vco, outbuf and first dff are simulated from their extracted netlists (Magic, capacitance only), and each table and plot names the netlists of its bench.
 
 ## Pins
 
@@ -125,10 +125,10 @@ To show what the hv capacitor buys, the droop bench was also run with a twin loo
 
 | Corner | C1 | Gate area (um2) | vctrl at lock (V) | Drift in 1 us (mV) | Leakage (nA) | Droop at 0.3 V, magnitude (mV) | Run |
 |---|---|---|---|---|---|---|---|
-| tt 1.2 V 27 C | hv PMOS to vddh | 13440 | 0.508 | -0.0001 | -0.00624 | 0.0001 | clean-clone CI run of commit e817a44 |
-| tt 1.2 V 27 C | thin-oxide NMOS to vss | 5500 | 0.508 | -0.3823 | -23.9 | 0.0485 | make droop-compare on commit ebdd153 |
-| ff 1.32 V 85 C | hv PMOS to vddh | 13440 | 0.565 | -0.0003 | -0.0187 | 0.0014 | clean-clone CI run of commit e817a44 |
-| ff 1.32 V 85 C | thin-oxide NMOS to vss | 5500 | 0.565 | -3.7126 | -232 | 0.3730 | make droop-compare on commit ebdd153 |
+| tt 1.2 V 27 C | hv PMOS to vddh | 13440 | 0.508 | -0.0001 | -0.00624 | 0.0001 | clean-clone CI run of commit a508e31 |
+| tt 1.2 V 27 C | thin-oxide NMOS to vss | 5500 | 0.508 | -0.3823 | -23.9 | 0.0485 | make droop-compare on commit a508e31 |
+| ff 1.32 V 85 C | hv PMOS to vddh | 13440 | 0.565 | -0.0003 | -0.0187 | 0.0014 | clean-clone CI run of commit a508e31 |
+| ff 1.32 V 85 C | thin-oxide NMOS to vss | 5500 | 0.565 | -3.7126 | -232 | 0.3730 | make droop-compare on commit a508e31 |
 
 At tt 1.2 V 27 C the thin-oxide C1 droops 0.382 mV in 1 us and the hv array 0.0001 mV, against the specification's limit of 0.5 mV. At ff 1.32 V 85 C the thin-oxide C1 droops 3.71 mV in 1 us and the hv array 0.0003 mV, against the specification's limit of 0.5 mV.
 
@@ -136,7 +136,7 @@ The thin-oxide gate leaks into vc1 through its tunneling current, and the hv gat
 
 ## Records on the model and long transistor runs
 
-The vddh tone sweep and ramps are too long for transistors in CI and run on the model with the tt parameters (make vddh-sweep on commit e817a44, make vddh-sweep; model). A tone of 0.5 mV peak-to-peak is applied on vddh, to which C1 is referred, and the period deviation and ripple are the worst over 10-cycle windows. The model has none of the transistors' own disturbances, so it reads lower than the lock bench does at 3 MHz.
+The vddh tone sweep and ramps are too long for transistors in CI and run on the model with the tt parameters (make vddh-sweep on commit a508e31, make vddh-sweep; model). A tone of 0.5 mV peak-to-peak is applied on vddh, to which C1 is referred, and the period deviation and ripple are the worst over 10-cycle windows. The model has none of the transistors' own disturbances, so it reads lower than the lock bench does at 3 MHz.
 
 | vddh tone (MHz) | Period deviation, 10 cycles (ps) | Control ripple (mV) | Lock held |
 |---|---|---|---|
@@ -160,7 +160,7 @@ The vddh tone sweep and ramps are too long for transistors in CI and run on the 
 | 0.2 | high | dropped, then set again | 12.790 / -12.861 | 0.3704 to 0.4867 |
 | 0.05 | low | low throughout | none | -0.2432 to 1.5232 |
 
-With the parameters of ff, 1.32 V, 85 C (tests/cases/model_ff.params, make vddh-sweep on commit e817a44, make vddh-sweep; model), where vddh is 3.6 V:
+With the parameters of ff, 1.32 V, 85 C (tests/cases/model_ff.params, make vddh-sweep on commit a508e31, make vddh-sweep; model), where vddh is 3.6 V:
 
 | vddh tone (MHz) | Period deviation, 10 cycles (ps) | Control ripple (mV) | Lock held |
 |---|---|---|---|
@@ -190,7 +190,7 @@ Over a long reference loss the held-off control drifts to where the pump's held-
 
 ## Drawn core
 
-The core holds the vco, the outbuf and the first dff, drawn in Magic and checked by DRC, LVS and extraction in the drawn core's own sign-off run, the clean-clone CI run of commit e817a44 (build/signoff/nostarve_core), whose verdict was PASS. Its three cells cover 820 um2 before placement.
+The core holds the vco, the outbuf and the first dff, drawn in Magic and checked by DRC, LVS and extraction in the drawn core's own sign-off run, the clean-clone CI run of commit a508e31 (build/signoff/nostarve_core), whose verdict was PASS. Its three cells cover 820 um2 before placement.
 
 | Cell | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
