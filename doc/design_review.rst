@@ -68,8 +68,9 @@ or test now covers each case, and says so plainly where nothing runs it yet.
      - A miss also counts when no ref edge comes within 12 clkout cycles, or when two fb edges
        come with no ref edge between them. The timeout now counts four fb edges (25 to 32
        clkout cycles), longer than a reference period at the fastest clkout.
-     - The RTL's Icarus testbench runs ref stopped high, ref stopped low and fb stopped. The
-       lockdetect_bench row around the model is not built yet.
+     - The RTL's Icarus testbench runs ref stopped high, ref stopped low, fb stopped, and ref
+       and fb stopped together. The lockdetect_bench row runs ref lost and back and fb stopped
+       around the model.
    * - DR7
      - A one-sided distance reads every cycle as a miss when the synchronisers sample ref and fb
        on adjacent clkout edges, so lock never rises or chatters.

@@ -76,18 +76,20 @@ of at least 47.0 deg from benches/loopcalc.py.
 
 The lock detector's logic rows are met: its bench around the model finds no failure, its reset
 test on the synthesised netlist no unknown output, and the ORFS flow at a 1.9 ns clock leaves
-0.14 ns of setup slack, 0.07 ns of hold slack and no routing violation (lockdetect_flow in
-the same CI run). Six registers sample and synchronise ref and fb on clkout, three more mark a
-stopped fb, and the other seventeen sit behind one sg13g2_lgcp_1 that opens on the cycles with an
-edge in flight. The flow takes the detector's power from OpenSTA on the routed netlist, with the
-activity of an in-lock Icarus simulation of the same netlist annotated onto every pin and each
-flip-flop's clock power counted once. It reads 176.2 uW at 200 MHz in lock, over the 150 uW that
-the lock bench adds for it (signoff/pending), so the power row's 408.4 uW reads 26 uW low, and a transistor run of an earlier netlist read the
-method 15% high (design failures, "The lock detector's power, third attempt"). The whole IP takes
-434.6 uW at tt (258.4 uW analog from the lock bench plus 176.2 uW), which the goal
-power_in_lock_uw holds under the specification's 500 uW. The
-phase-noise rows are stretch goals and stay missed: the ring stage's own noise alone reads -93.65
-dBc/Hz at tt and -84.05 at ss, 1.08 V, -40 C (design failures, "Phase noise from the VCO bias chain").
+0.14 ns of setup slack, 0.07 ns of hold slack and no routing violation (lockdetect_flow in the
+same CI run). Six registers sample and synchronise ref and fb on clkout, three more mark a
+stopped fb, and the other seventeen sit behind one sg13g2_lgcp_1 that opens on the cycles with
+an edge in flight. The flow takes the detector's power from OpenSTA on the routed netlist, with
+the activity of an in-lock Icarus simulation of the same netlist annotated onto every pin and
+each flip-flop's clock power counted once. It reads 176.2 uW at 200 MHz in lock, over the 150 uW
+that the lock bench adds for it (signoff/pending), so the power row's 408.4 uW reads 26 uW low,
+and a transistor run of an earlier netlist read the method 15% high (design failures, "The lock
+detector's power, third attempt"). The whole IP takes 434.6 uW at tt (258.4 uW analog from the
+lock bench plus 176.2 uW), which the goal power_in_lock_uw holds under the specification's 500
+uW. The phase-noise rows are stretch goals and stay missed: the ring stage's own noise alone
+reads -93.65 dBc/Hz at tt and -84.05 at ss, 1.08 V, -40 C (pnoise split by device on copies of
+signoff sim run folders of commit 283ed03; design failures, "Phase noise from the VCO bias
+chain").
 
 ## Set-up
 
@@ -134,7 +136,8 @@ on the fourth fb edge after the last ref edge (25 to 32 clkout cycles, or the sa
 clkout cycles if fb has stopped too) and rises again on the next ref edge, and rst_n clears it,
 so after reset the pfd waits for the first ref edge. A lost reference therefore leaves the
 control voltage near its lock point, and the loop relocks by itself when ref returns (1.35 us at
-ff, doc/lock_variants.rst); the system need not assert rst_n on lock loss. Over a long loss the
+ff in a recorded run with an interim RTL whose timeout acts as the present one while fb runs,
+doc/lock_variants.rst); the system need not assert rst_n on lock loss. Over a long loss the
 held-off control drifts to where the pump's held-off leakage and the VCO input's gate current
 balance, at ff, 85 C by up to 1.1 mV/ms upward from 0.35 V and 5.5 mV/ms downward from 0.8 V.
 It settles at 0.357 to 0.535 V at the four CI corners, within 0.4 s at ff and up to 29 s at ss
