@@ -50,6 +50,15 @@ unit: rtl
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $(BUILD)/rtl/lockdetect_tb.vvp tests/lockdetect_tb.sv rtl/lockdetect.sv
 	vvp -n $(BUILD)/rtl/lockdetect_tb.vvp
+	@# The same RTL with every register on clk, for the clock gate's check
+	grep -q 'posedge event_clk' rtl/lockdetect.sv
+	sed -e 's/^module lockdetect (/module lockdetect_ungated (/' -e 's/posedge event_clk/posedge clk/' \
+	  rtl/lockdetect.sv > $(BUILD)/rtl/lockdetect_ungated.sv
+	grep -q '^module lockdetect_ungated (' $(BUILD)/rtl/lockdetect_ungated.sv
+	! grep -q 'posedge event_clk' $(BUILD)/rtl/lockdetect_ungated.sv
+	iverilog -g2012 -o $(BUILD)/rtl/lockdetect_gate_tb.vvp tests/lockdetect_gate_tb.sv rtl/lockdetect.sv \
+	  $(BUILD)/rtl/lockdetect_ungated.sv
+	vvp -n $(BUILD)/rtl/lockdetect_gate_tb.vvp
 
 # Both configurations run whole, the small drawn-core one beside the other, and
 # either one failing fails the target

@@ -71,8 +71,9 @@ def parse_header(data, path):
         raise MeasureError(f"{path}: no valid 'No. Points' line") from None
     if points < 2:
         raise MeasureError(f"{path}: {points} points")
-    # ngspice writes the host's byte order, which is little-endian on every machine we run
-    dtype = np.dtype("<c16" if "complex" in fields.get("Flags", "").lower() else "<f8")
+    # ngspice writes the host's byte order, and the bench reads the file on the
+    # host that wrote it, so the block is read in the native order
+    dtype = np.dtype("=c16" if "complex" in fields.get("Flags", "").lower() else "=f8")
     return names, points, position, kind, dtype
 
 

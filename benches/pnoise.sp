@@ -1,8 +1,8 @@
 * nostarve VCO phase noise at 1 MHz offset, an estimate from .noise of one ring stage
 *
-* This is an estimate, not a periodic noise analysis. We bias one copy of a ring
-* stage at its switching point, its starve gates on the vco's own bias lines at the
-* 200 MHz lock point, and add three terms:
+* This is an estimate, not a periodic noise analysis. One copy of a ring stage is
+* biased at its switching point, its starve gates on the vco's own bias lines at the
+* 200 MHz lock point, and the estimate adds three terms:
 *
 *   white, stage's own devices (impulse sensitivity function of a ring)
 *     L1 = N Grms^2 Sw / (2 qmax^2 (2 pi df)^2),  Grms^2 = 2 pi^2 / (3 eta^3 N^3)

@@ -21,8 +21,8 @@ def kit_reading(text):
     """Return (text with pre_layout=1 on every MOS, count of changed settings).
 
     signoff writes pre_layout=0 on the extracted MOS lines. Any other value, or the
-    setting on a line that is not a MOS instance, means the netlist is not what we
-    expect, so it is refused rather than passed on half changed.
+    setting on a line that is not a MOS instance, means the netlist is not what the
+    bench expects, so it is refused rather than passed on half changed.
     """
     changed = 0
     lines = []

@@ -34,21 +34,21 @@ short, so the cost is small.
 Phase-noise search divided by zero
 ----------------------------------
 
-The secant search for the 200 MHz point in the phase-noise deck never took its convergence
-branch, kept stepping after it had converged, and stopped on a division by zero once two runs
-gave the same frequency. Its test on the frequency error never came out true inside ngspice's
-control loop, for a reason that was not pinned down. The search now takes five secant steps, skips a step whose frequency change is
-under 1 kHz, and reads Kv over 20 mV around the last point.
+The secant search for the 200 MHz point in the phase-noise deck never took its convergence branch,
+kept stepping after it had converged, and stopped on a division by zero once two runs gave the same
+frequency. Its test on the frequency error never came out true inside ngspice's control loop, for a
+reason that was not pinned down. The search now takes five secant steps, skips a step whose
+frequency change is under 1 kHz, and reads Kv over 20 mV around the last point.
 
 Lock run far over its CPU budget
 --------------------------------
 
-The first 6.5 us lock run at tt took 33 minutes of CPU (cpu_s 2005) against 15. The d_cosim bridges make
-ngspice cut trtol from 7 to 1 for the whole circuit, which doubled the time points, and gear
-integration cost another quarter. With xtrtol set to 7 and trapezoidal integration at reltol
-1e-4, a 500 ns stretch of the start-up ran in 30 s instead of 65 s, with vctrl within 0.1 mV and
-clkout edges within 14 ps of the slower run. The whole lock run then took 12 to 13 minutes at
-each corner (cpu_s 730 to 790), with the same lock time at tt to 0.1 ns.
+The first 6.5 us lock run at tt took 33 minutes of CPU (cpu_s 2005) against 15. The d_cosim bridges
+make ngspice cut trtol from 7 to 1 for the whole circuit, which doubled the time points, and gear
+integration cost another quarter. With xtrtol set to 7 and trapezoidal integration at reltol 1e-4, a
+500 ns stretch of the start-up ran in 30 s instead of 65 s, with vctrl within 0.1 mV and clkout
+edges within 14 ps of the slower run. The whole lock run then took 12 to 13 minutes at each corner
+(cpu_s 730 to 790), with the same lock time at tt to 0.1 ns.
 
 Control ripple over its limit
 -----------------------------
@@ -363,13 +363,12 @@ Longer sink mirror devices slowed the down side
 -----------------------------------------------
 
 Over 12 seeds at ss, 1.08 V, -40 C, the sink's diode MD3 and mirror MCD (3u/1u and 4 x 3u/1u)
-carried 15 and 11 ps of the static phase error's 27 ps sigma, the largest two shares. Doubling
-both L and W moved the mean of 15 samples from +24 to -259 ps, and doubling L alone moved the
-nominal spe from +23 to -174 ps (-134 ps with four times the vgn line capacitor). With L 1.3 um
-it moved by -59 ps at ss and -72 to -76 ps at ff, and Idn fell by about 2%. The source-switched sink forms
-its channel at every turn-on, and its transit time grows with L squared, so a longer MCD lags
-the up side. The sink stays at 1 um; the spread was cut by the reset window and the pfd
-instead.
+carried 15 and 11 ps of the static phase error's 27 ps sigma, the largest two shares. Doubling both
+L and W moved the mean of 15 samples from +24 to -259 ps, and doubling L alone moved the nominal spe
+from +23 to -174 ps (-134 ps with four times the vgn line capacitor). With L 1.3 um it moved by -59
+ps at ss and -72 to -76 ps at ff, and Idn fell by about 2%. The source-switched sink forms its
+channel at every turn-on, and its transit time grows with L squared, so a longer MCD lags the up
+side. The sink stays at 1 um; the spread was cut by the reset window and the pfd instead.
 
 An RC reset delay stayed as corner-dependent as gates
 -----------------------------------------------------
@@ -505,7 +504,7 @@ Phase noise from the VCO bias chain
 -----------------------------------
 
 The phase-noise estimate misses its stretch goal of -95 dBc/Hz, and its bias term (L3) is the
-largest of the three at tt. We split that term by device with a copy of the pnoise run folder
+largest of the three at tt. The term was split by device with a copy of the pnoise run folder
 that adds a noise run with one summary point at the lock point. At tt, 1.2 V, 27 C the bias
 chain's share of stage A's current noise at 1 MHz divides as follows.
 
@@ -535,7 +534,7 @@ of MPD to the stage's MPS lowers those two parts against the signal. The areas o
 gain at most the 4% that they make.
 
 Three resized chains were tried. Each is the extracted vco netlist of the pnoise and vco run
-folders, edited by hand, with devices repeated for a ratio and MIN's width and RS's length
+folders, edited as text, with devices repeated for a ratio and MIN's width and RS's length
 changed. They ran in plain ngspice on copies of the folders of signoff sim pnoise (four CI corners)
 and vco (tt and ss, 1.08 V, -40 C) on the tree of commit 283ed03, and the unchanged copies read
 the same figures as those runs. Nothing was drawn. The power is that of MPD and MPM at the lock
@@ -596,52 +595,56 @@ point against 7.57 uA at tt). Removing the bias noise entirely would gain 0.86 d
 The lock detector's power, third attempt
 ----------------------------------------
 
-The detector now runs only its six samplers and synchronisers on clkout, and the other 14
-registers (edge history, reference age, ref_active, ref_absent, double_pending and the lock
-state) behind one sg13g2_lgcp_1 that opens on the cycles with a ref or fb edge in flight, three
-of every eight in lock. Over 100,000 random reference cycles in Icarus (lock set and cleared 267
-times) its outputs matched an ungated copy cycle for cycle. Two steps of the way failed.
+The detector now runs only its six samplers and synchronisers on clkout, and the other 14 registers
+(edge history, reference age, ref_active, ref_absent, double_pending and the lock state) behind one
+sg13g2_lgcp_1 that opens on the cycles with a ref or fb edge in flight, three of every eight in
+lock. The final design adds three samplers on clkout and a 3-bit count behind the gate for a stopped
+fb (below), so nine registers run on clkout and 17 behind the gate. Two steps of the way failed. The
+gated detector is compared with a copy that has every register on clkout in make unit
+(tests/lockdetect_gate_tb.sv, 200,000 random reference cycles with fb aligned or divided from
+clkout, jitter, stops, clkout from 1.9 to 5.9 ns and resets): on the final RTL lock set 146 times
+and lock and ref_active matched at every falling clkout edge, and a copy with the stopped-fb test
+taken out of the gate's enable differed at 276,552 edges (runs of 2026-12-25, before the commit that
+added the test).
 
 The first version counted the reference timeout in clkout cycles, from a toggle flip-flop and a
 4-bit age behind a second gate. With the flow's default clock tree it read 269.3 uW in lock, of
-which the tree took 118.6 uW (15 sg13g2_buf_4), and with a tree of sg13g2_buf_1 197.8 uW. The
-age alone took about 53 uW: 12.9 uW for the toggle, 10.5 uW for its gate, 18.6 uW for the four
-age registers and 7.2 uW for their tree. The timeout now counts fb edges, which already open
-the gate, and fires on the fourth one with no ref edge, 25 to 32 clkout cycles after the last
-ref edge. Three edges can come 17 cycles after a ref edge, which at 1.9 ns is under one
-reference period, and a unit case with clkout at 1.9 ns and fb at clkout / 8 sees ref_active
-fall 19 times with that count. With fb edges as its only time base the timeout could not fire
-while fb was stopped too, and that design (139.7 uW, below) failed the unit case with ref and
-fb both stopped, since lock stayed high. fb holds a level for four clkout cycles, so five equal
-samples in the synchroniser, three more registers on clkout, now mean that fb has stopped. They
-open the gate, and a 3-bit count of those cycles stands in for an fb edge every eight. Lock then
-falls 366 ns after the last edge with both stopped, against 131 ns with the 12-cycle timeout, and
-the case's window moved from 125 to 140 ns to 345 to 375 ns for the longer timeout. A first
-form of the stopped-fb test took the newest sample from the falling-edge register into the
-gate's enable, which left that path half a clkout cycle, and the flow failed setup by 0.175 ns
-at the slow corner (179.4 uW). The test now takes its five samples from the synchroniser's
-rising-edge registers, a full cycle ahead of the gate's latch, and closes with 0.139 ns (lockdetect_flow in
-the clean-clone CI run of commit a508e31).
+which the tree took 118.6 uW (15 sg13g2_buf_4), and with a tree of sg13g2_buf_1 197.8 uW. The age
+alone took about 53 uW: 12.9 uW for the toggle, 10.5 uW for its gate, 18.6 uW for the four age
+registers and 7.2 uW for their tree. The timeout now counts fb edges, which already open the gate,
+and fires on the fourth one with no ref edge, 25 to 32 clkout cycles after the last ref edge. Three
+edges can come 17 cycles after a ref edge, which at 1.9 ns is under one reference period, and a unit
+case with clkout at 1.9 ns and fb at clkout / 8 sees ref_active fall 19 times with that count. With
+fb edges as its only time base the timeout could not fire while fb was stopped too, and that design
+(139.7 uW, below) failed the unit case with ref and fb both stopped, since lock stayed high. fb
+holds a level for four clkout cycles, so five equal samples in the synchroniser, three more
+registers on clkout, now mean that fb has stopped. They open the gate, and a 3-bit count of those
+cycles stands in for an fb edge every eight. Lock then falls 366 ns after the last edge with both
+stopped, against 131 ns with the 12-cycle timeout, and the case's window moved from 125 to 140 ns to
+345 to 375 ns for the longer timeout. A first form of the stopped-fb test took the newest sample
+from the falling-edge register into the gate's enable, which left that path half a clkout cycle, and
+the flow failed setup by 0.175 ns at the slow corner (179.4 uW). The test now takes its five samples
+from the synchroniser's rising-edge registers, a full cycle ahead of the gate's latch, and closes
+with 0.139 ns (lockdetect_flow in the clean-clone CI run of commit a508e31).
 
-The longer timeout holds the pump's dn pulse for longer when ref stops. On the model at tt the
-dn current pulls vctrl to 0.184 V and slows fb, so ref_active falls 243 ns after the last ref
-rise, and lockdetect_bench's check now waits 250 ns after the last ref fall instead of 200. In
-the transistor run of the reference loss at ff, 1.32 V, 85 C (lock_refloss on a scratch
-configuration, with an interim RTL whose commit did not land) the lowest vc1 is 0.432 V, the hv gate never
-carries more than 3.3 V, vctrl stays within 0.291 and 0.565 V, and the flag is set again 1.35 us
-after ref returns. The recorded run with the 12-cycle timeout read 0.416 V, 0 ns, 0.269 to
-0.442 V and 0.83 us.
+The longer timeout holds the pump's dn pulse for longer when ref stops. On the model at tt the dn
+current pulls vctrl to 0.184 V and slows fb, so ref_active falls 243 ns after the last ref rise, and
+lockdetect_bench's check now waits 250 ns after the last ref fall instead of 200. In the transistor
+run of the reference loss at ff, 1.32 V, 85 C (lock_refloss on a scratch configuration, with an
+interim RTL whose commit did not land) the lowest vc1 is 0.432 V, the hv gate never carries more
+than 3.3 V, vctrl stays within 0.291 and 0.565 V, and the flag is set again 1.35 us after ref
+returns. The recorded run with the 12-cycle timeout read 0.416 V, 0 ns, 0.269 to 0.442 V and 0.83
+us.
 
 With the default clock tree the final design read 200.3 uW, 90.8 uW of it in the tree (11
-sg13g2_buf_4). Built from sg13g2_buf_1 alone, without insertion delay or dummy loads, the tree
-takes 28.5 uW and the detector without the stopped-fb count 139.7 uW (lockdetect_flow on
-an interim commit that did not land). With the count the detector reads 176.2 uW, 36.4 uW of it in the tree (lockdetect_flow
-in the clean-clone CI run of commit a508e31), so the goal of 150 uW is still missed after this
-third attempt. The analog blocks and the detector take 434.6 uW at tt together (258.4 uW from the
-lock bench), within the specification's 500 uW. The flow now takes
-the activity from an Icarus run of its routed netlist in lock on the kit's cell models with its
-typical delays, and counts each flip-flop's CLK power once. The vectorless figure of the same
-netlist is 453.5 uW.
+sg13g2_buf_4). Built from sg13g2_buf_1 alone, without insertion delay or dummy loads, the tree takes
+28.5 uW and the detector without the stopped-fb count 139.7 uW (lockdetect_flow on an interim commit
+that did not land). With the count the detector reads 176.2 uW, 36.4 uW of it in the tree
+(lockdetect_flow in the clean-clone CI run of commit a508e31), so the goal of 150 uW is still missed
+after this third attempt. The analog blocks and the detector take 434.6 uW at tt together (258.4 uW
+from the lock bench), within the specification's 500 uW. The flow now takes the activity from an
+Icarus run of its routed netlist in lock on the kit's cell models with its typical delays, and
+counts each flip-flop's CLK power once. The vectorless figure of the same netlist is 453.5 uW.
 
 The same routed netlist in ngspice at tt, 1.2 V, 27 C (logic/spice_check.sh: the kit's cell
 netlists from sg13g2_stdcell.spice, each net's wire capacitance from the flow's SPEF, the

@@ -41,13 +41,14 @@ stops. It pulls vctrl down to 0.27 V through C2 and C3, and vctrl recovers towar
 R1. The lowest vc1 from 4.0 us on is 0.416 V, 28 mV under the lock point of 0.444 V that the
 vco bench finds at this corner in the CI run of commit e1fec76.
 
-The detector's reference timeout now fires on the fourth fb edge with no ref edge, 25 to 32
-clkout cycles, in place of 12 cycles. The same bench on a scratch configuration at ff_1p32V_85C,
-with an interim RTL whose commit did not land (its timeout runs as the present one while fb runs), read a
-lowest vc1 of 0.432 V, 0 ns above 3.3 V across the hv gate, vctrl within 0.291 and 0.565 V
-during the loss, the flag set again 1.35 us after ref returns, and in lock after the relock
--7.06 ps, 12.35 ps and 0.877 mV, in 1684 s of CPU. The table above is the run with the 12-cycle
-timeout.
+The detector's reference timeout now fires on the fourth fb edge with no ref edge, 25 to 32 clkout
+cycles, in place of 12 cycles. The same bench on a scratch configuration at ff_1p32V_85C, with an
+interim RTL whose commit did not land (its timeout runs as the present one while fb runs), read a
+lowest vc1 of 0.432 V, 0 ns above 3.3 V across the hv gate, vctrl within 0.291 and 0.565 V during
+the loss, the flag set again 1.35 us after ref returns, and in lock after the relock a static phase
+error of -7.06 ps, a period deviation of 12.35 ps and a ripple of 0.877 mV, in 1684 s of CPU. The
+table above is the run with the 12-cycle timeout, and its dn pulse of up to 12 clkout cycles is now
+one of up to 32.
 
 vddh ramping after lock
 -----------------------

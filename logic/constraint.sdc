@@ -3,7 +3,7 @@ current_design lockdetect
 
 # Clock
 # The vco bench measured fmax_mhz = 525.0 at ff_1p32V_85C in the CI run of
-# commit e1fec76, a period of 1.905 ns. We round it down to 1.9 ns, because the
+# commit e1fec76, a period of 1.905 ns. It is rounded down to 1.9 ns, because the
 # detector runs from clkout during acquisition and not only at 200 MHz in lock.
 set clk_period 1.9
 create_clock -name clk -period $clk_period [get_ports clk]

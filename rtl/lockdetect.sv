@@ -7,9 +7,9 @@
 // fb lands more than one clk cycle from ref, and two misses in a row clear
 // lock. A miss is also counted when fb rises RefTimeout times with no ref edge
 // (a ref timeout, counted in clk cycles once fb has stopped too) or twice with
-// no ref edge in between, so lock drops when ref or fb stops. ref_active holds the pfd in reset from reset and from a ref
-// timeout until the next ref edge, so a lost reference can't let the pump park
-// the control voltage at 0 V.
+// no ref edge in between, so lock drops when ref or fb stops. ref_active holds
+// the pfd in reset from reset and from a ref timeout until the next ref edge,
+// so a lost reference can't let the pump park the control voltage at 0 V.
 
 // In lock fb rises a divider delay after a rising clk edge and ref with it, so
 // the falling edge samples both half a period away from their edges. The narrow

@@ -106,8 +106,8 @@ make test
 
 `make typical` is the main job. It locks the whole PLL at 1.2 V and 27 C in ngspice, with the
 drawn core extracted, and prints its figures. `make test` netlists the schematics, draws the core,
-runs the tests of the project's own measurement code and the lock detector's Icarus testbench,
-runs `signoff run` on both configurations (signoff/nostarve.toml for the PLL, and
+runs the tests of the project's own measurement code, the lock detector's Icarus testbench and
+its clock gate's check against a copy with every register on clkout, runs `signoff run` on both configurations (signoff/nostarve.toml for the PLL, and
 signoff/nostarve_core.toml for the drawn core) and prints the open items of signoff/pending. CI
 runs the same command through .ci/run, which also installs the Debian packages that the checks
 use.
