@@ -13,6 +13,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import corenet  # noqa: E402
 import loopcalc  # noqa: E402
 import lockmeasure  # noqa: E402
 
@@ -94,6 +95,16 @@ def run(command, cwd, log, env=None):
     return seconds
 
 
+def follow_core(corner, deck):
+    """The deck with its probes into the core named as the corner's netlist has them."""
+    with open(corner.netlist) as handle:
+        netlist = handle.read()
+    try:
+        return corenet.follow_core(deck, netlist)
+    except corenet.NetlistError as error:
+        raise BenchError(f"{corner.netlist}: {error}") from None
+
+
 def spice(corner, template, name, fields):
     """Fill a deck template, run it in ngspice, return (log text, CPU seconds)."""
     with open(os.path.join(DECKS, template)) as handle:
@@ -104,6 +115,7 @@ def spice(corner, template, name, fields):
     left = re.findall(r"@[A-Z_]+@", text)
     if left:
         raise BenchError(f"{template}: unfilled {', '.join(sorted(set(left)))}")
+    text = follow_core(corner, text)
     deck = os.path.join(corner.dir, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(text)
@@ -369,10 +381,19 @@ def acquisition(corner):
     cosim_path = os.path.join(corner.dir, "lockdetect_cosim.spice")
     with open(cosim_path, "w") as handle:
         handle.write(cosim)
+    # the netlist holds the core, so the top level's own include of it goes
+    with open(os.path.join(ROOT, "spice", "pll.spice")) as handle:
+        try:
+            pll = corenet.drop_core_include(handle.read())
+        except corenet.NetlistError as error:
+            raise BenchError(f"spice/pll.spice: {error}") from None
+    pll_path = os.path.join(corner.dir, "pll.spice")
+    with open(pll_path, "w") as handle:
+        handle.write(pll)
     with open(os.path.join(ROOT, "benches", "lockcore.inc")) as handle:
         core = handle.read()
     core, found_pll = re.subn(r"(?m)^\.include \.\./spice/pll\.spice$",
-                              f".include {ROOT}/spice/pll.spice", core)
+                              f".include {pll_path}", core)
     core, found_cosim = re.subn(r"(?m)^\.include lockdetect_cosim\.spice$",
                                 f".include {cosim_path}", core)
     if found_pll != 1 or found_cosim != 1:

@@ -8,6 +8,10 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import corenet  # noqa: E402
+
 FIGURES = ("vctrl_200_v", "kv_mhz_per_v", "f0_mhz", "fmax_mhz")
 MOS_MODEL = re.compile(r"\bsg13_(lv|hv)_(nmos|pmos)\b")
 SETTING = re.compile(r"\bpre_layout\s*=\s*(\S+)")
@@ -49,10 +53,18 @@ def environment(name):
     return value
 
 
-def deck_text(header, netlist):
-    """The vco bench's deck after its title line, on the given header and netlist."""
+def deck_text(header, netlist, cells):
+    """The vco bench's deck after its title line, on the given header and netlist.
+
+    cells is the netlist's text, which holds the core, so the deck's own include of
+    spice/core.spice goes and its probes follow the core's node names.
+    """
     with open(os.path.join(ROOT, "benches", "vco.sp")) as handle:
         body = handle.read().split("\n", 1)[1]
+    try:
+        body = corenet.follow_core(corenet.drop_core_include(body), cells)
+    except corenet.NetlistError as error:
+        raise BenchError(str(error)) from None
     body = body.replace("$ROOT", ROOT)
 
     # 1 Tohm from every node to ground: at ss, -40 C the kit's reading stopped with
@@ -109,7 +121,7 @@ def main():
 
     deck = os.path.join(directory, "vcokit.sp")
     with open(deck, "w") as handle:
-        handle.write(deck_text(header, copy))
+        handle.write(deck_text(header, copy, text))
     values = figures(run(directory, deck))
 
     print(f"pre_layout settings changed: {changed}")

@@ -115,10 +115,10 @@ plan as written.
      - Once the core is drawn, its cells get their layout in the sign-off configuration, so the
        lock, vco, droop, startup and model benches simulate the extracted netlist built from
        source in CI, and the run fails when that netlist is missing.
-     - The core is drawn (layout/core.tcl). Its cells have layout keys in the sign-off
-       configuration, so the lock, vco, droop, startup, pnoise and pumppfd benches simulate the
-       extraction that signoff builds from the GDS in every run, and the run fails without it.
-       The drawn-core configuration holds core_vco_range on it.
+     - The core is drawn (layout/core.tcl). It and its cells have layout keys in both sign-off
+       configurations, so every bench that uses the core, the model and vcokit benches too,
+       simulates the core as one netlist that signoff extracts from the GDS in every run, and
+       the run fails without it. The drawn-core configuration holds core_vco_range on it.
    * - R2
      - power_uw counted only the transistor blocks, since d_cosim draws no current. Blocks at
        420 uW and a detector at 140 uW make 560 uW, and the row still passed.
@@ -148,6 +148,12 @@ plan as written.
        bench applies it as a tone at 3 MHz, where it reaches vctrl almost unattenuated.
      - lock bench at every corner, through period_dev_ps and ripple_mv. No other tone frequency
        is run yet (pending).
+   * - R5
+     - The core's top cell left clkout, qb to d and vdd open and labelled no port, and no
+       check ran on the core whole.
+     - high
+     - Straps and labels drawn, core listed as a drawn cell.
+     - core's DRC, LVS and extraction.
 
 Changes after the review
 ------------------------

@@ -159,6 +159,30 @@ small pads (M1.d); connectors now cover their pads. In the first dff the ck and 
 0.21 um apart with 2.9 fF between them, and the divider stopped at 900 MHz at ss; 0.41 um apart
 they couple 1.8 fF and it divides to 1.0 GHz.
 
+Layout: the core was checked only cell by cell
+----------------------------------------------
+
+The core's top cell placed the vco, the outbuf and the turned dff and drew one metal3 strap,
+from the ring's output to the buffer's input. clkout did not reach the dff's clock, qb did not
+reach d, the three cells' vdd stayed three nets and no port was labelled, so a core made from
+that GDS would not divide. No check saw it, because the drawn-core configuration listed the vco
+and the library cells one by one, each matched its own schematic, and every bench joined the
+separately extracted cells in spice/core.spice with estimated loads of 3 fF on clkout and 1 fF
+on div2b. With core listed as a drawn cell, signoff's LVS refused the two wire loads in
+spice/core.spice and its extraction found no label for vctrl, ioff or rst_n in the top cell
+(signoff run of the drawn-core configuration with --only drc,lvs,pex on the tree of commit
+98e841a plus the listing).
+
+The top cell now draws clkout on metal3 from the buffer's output down the dff's clock line, qb
+to d on metal3, vdd on a metal4 strap and vss on a metal2 strap, and labels the seven ports.
+The first drawing of the straps broke M2.d and M3.d (lone 0.3 um via pads between stacked cuts,
+under 0.144 um2) and V1.b (two via1 0.3 um apart on the dff's vss rail). The pads between cuts
+are now 0.3 x 0.6 um and the vias 0.45 um apart. core is a drawn cell in both configurations, so
+every bench simulates the core as one extracted netlist, and the model and vcokit benches, which
+write their own decks, take the core from signoff's netlist and name its inner nodes as the flat
+extraction does (x1/n as x1_n). Drawn, clkout carries 8.9 fF of wiring and div2b 3.0 fF inside
+the core, against 11.4 and 3.9 fF from the cells' own wiring plus the estimates.
+
 Pump tails unequal after the cascode change
 -------------------------------------------
 

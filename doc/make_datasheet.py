@@ -163,8 +163,8 @@ def netlist_label(extracted, schematic):
     parts = []
     if extracted:
         names = set(extracted)
-        if CORE_CELLS <= names:
-            rest = sorted(names - CORE_CELLS - {"vcobias", "vcostage", "vcoload"})
+        if "core" in names:
+            rest = sorted(names - {"core"})
             parts.append("extracted core" + "".join(f", {name}" for name in rest))
         else:
             parts.append("extracted " + ", ".join(sorted(names)))
@@ -362,19 +362,25 @@ def readme_parts(path):
 
 
 def area_lines(core_report):
+    """The drawn cells' table and the core's own area, from the core's sign-off run."""
     figures = core_report.get("figures", {})
     cells = sorted(key[:-len(".area_um2")] for key in figures if key.endswith(".area_um2"))
-    if not CORE_CELLS <= set(cells):
-        raise DataError(f"the core's report.json has no area of {', '.join(sorted(CORE_CELLS - set(cells)))}")
+    missing = sorted((CORE_CELLS | {"core"}) - set(cells))
+    if missing:
+        raise DataError(f"the core's report.json has no area of {', '.join(missing)}")
     lines = ["| Cell | Area (um2) | Wiring capacitance (fF) |", "|---|---|---|"]
-    for cell in ["vco", "vcobias", "vcostage", "vcoload", "outbuf", "dff"]:
+    for cell in ["core", "vco", "vcobias", "vcostage", "vcoload", "outbuf", "dff"]:
         if cell in cells:
-            name = f"{cell} (in the vco)" if cell.startswith("vco") and cell != "vco" else cell
+            if cell == "core":
+                name = "core (vco, outbuf and dff with the wiring between them)"
+            elif cell.startswith("vco") and cell != "vco":
+                name = f"{cell} (in the vco)"
+            else:
+                name = cell
             wiring = figures.get(f"{cell}.wiring_fF")
             lines.append(f"| {name} | {figures[cell + '.area_um2']:.1f} | "
                          f"{'' if wiring is None else f'{wiring:.1f}'} |")
-    total = sum(figures[f"{cell}.area_um2"] for cell in CORE_CELLS)
-    return lines, total
+    return lines, figures["core.area_um2"]
 
 
 # Main
@@ -519,8 +525,9 @@ def build(args):
     add("```")
     add("")
     add(f"Every figure below comes from the {run_name}{shown(run)}, unless its table names another run. "
-        "The vco, outbuf and first dff are simulated from their extracted netlists (Magic, capacitance "
-        "only), and each table and plot names the netlists of its bench.")
+        "The core (vco, outbuf and first dff with the wiring between them) is simulated as one "
+        "extracted netlist and the other two dffs from their own (Magic, capacitance only), and each "
+        "table and plot names the netlists of its bench.")
     add("")
     add("## Pins")
     add("")
@@ -671,8 +678,10 @@ def build(args):
     add(f"The core holds the vco, the outbuf and the first dff, drawn in Magic and checked by DRC, "
         f"LVS and extraction in the drawn core's own sign-off run, the {args.core_run_name or run_name}{shown(core)}, "
         f"whose verdict was "
-        f"{core_report.get('verdict', 'unknown')}. Its three cells cover {core_total:.0f} um2 "
-        f"before placement.")
+        f"{core_report.get('verdict', 'unknown')}. The core's top cell places the three and "
+        f"draws clkout, the dff's qb to d and both supplies between them, with its seven ports "
+        f"labelled, and covers {core_total:.0f} um2. Every bench simulates the core as one "
+        f"extracted netlist.")
     add("")
     out.extend(area)
     add("")

@@ -636,9 +636,67 @@ draw_dff
 load core -silent
 select cell [getcell dff 90 child 0 0 parent 0 0]
 move to ${xdff}um ${gy1}um
+
+# ringbuf: the vco's out on metal3 up to the outbuf's input
 shape metal3 12.2 -1.80 12.6 7.10
 cut via2 [expr {$xbuf + 0.45}] 6.8
 shape metal3 12.2 6.65 [expr {$xbuf + 0.6}] 6.95
+
+# The dff is turned upright, so its left edge (clk, rst_n) faces the top of the
+# core and its rails run up its sides, vss at xdff and vdd at its right edge.
+set xdffvdd [expr {$xdff + 6.22}]
+set ytop [expr {$gy1 + 18.7}]
+
+# clkout: outbuf out on metal3 across the gap and down the dff's clk line
+set xclk [expr {$xdff + 2.4}]
+cut via2 [expr {$xbuf + 6.7}] 6.8
+shape metal3 [expr {$xbuf + 6.55}] 6.65 [expr {$xclk + 0.1}] 6.95
+shape metal3 [expr {$xclk - 0.1}] 6.65 [expr {$xclk + 0.1}] 8.0
+
+# div2b: qb up to d on metal3 at the bottom of the dff. The via2 keeps qb's
+# own 0.2 um width, since q runs 0.21 um beside it.
+set xqb [expr {$xdff + 3.22}]
+set xq [expr {$xdff + 3.63}]
+set xd [expr {$xdff + 4.3}]
+shape via2 [expr {$xqb - 0.1}] [expr {$gy1 + 0.45}] [expr {$xqb + 0.1}] [expr {$gy1 + 0.65}]
+shape metal3 [expr {$xqb - 0.15}] [expr {$gy1 + 0.4}] [expr {$xd + 0.1}] [expr {$gy1 + 0.7}]
+
+# vdd on metal4 over the top of the three cells: the vco's rail, the outbuf's
+# pin, where its own output straps meet its input stage's rail, and the dff's
+# rail
+# The pads between the cuts are grown to the kit's least metal area.
+proc stack {x y} {
+    cut via1 $x $y
+    cut via2 $x $y
+    cut via3 $x $y
+    foreach layer {metal2 metal3} {
+        shape $layer [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+    }
+}
+foreach x {9.4 10.4} {stack $x 13.89}
+foreach x [list [expr {$xbuf + 1.4}] [expr {$xbuf + 2.1}]] {
+    cut via2 $x 13.4
+    cut via3 $x 13.4
+}
+shape metal3 [expr {$xbuf + 1.25}] 13.25 [expr {$xbuf + 2.25}] 13.55
+foreach y {12.8 13.8} {stack $xdffvdd $y}
+shape metal4 9.2 12.6 [expr {$xdffvdd + 0.28}] 14.05
+
+# vss on metal2 under the outbuf: the vco's guard ring, the outbuf's pin and
+# the dff's rail
+foreach x {9.4 10.4 11.4} {cut via1 $x [expr {$gy1 + 0.15}]}
+foreach y {0.15 0.6} {cut via1 [expr {$xdff + 0.28}] [expr {$gy1 + $y}]}
+shape metal2 9.2 $gy1 [expr {$xdff + 0.5}] [expr {$gy1 + 0.6}]
+shape metal2 [expr {$xbuf + 1.0}] $gy1 [expr {$xbuf + 2.5}] 0.5
+
+# Ports, labelled in the top cell
+terminal vctrl metal2 -18.4 7.20 -18.0 7.50
+terminal ioff metal2 -7.81 15.35 -7.61 15.75
+terminal rst_n metal2 [expr {$xq - 0.1}] [expr {$ytop - 0.3}] [expr {$xq + 0.1}] $ytop
+terminal clkout metal3 [expr {$xbuf + 6.55}] 6.65 $xdff 6.95
+terminal div2 metal2 [expr {$xq - 0.1}] $gy1 [expr {$xq + 0.1}] [expr {$gy1 + 0.3}]
+terminal vdd metal4 9.2 12.6 [expr {$xdffvdd + 0.28}] 14.05
+terminal vss metal2 9.2 $gy1 [expr {$xdff + 0.5}] [expr {$gy1 + 0.6}]
 select top cell
 lassign [box values] x1 y1 x2 y2
 puts "core: [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1}]] um,\

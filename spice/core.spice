@@ -3,9 +3,4 @@
 xvco vctrl ioff ringbuf vdd vss vco
 xbuf ringbuf clkout vdd vss outbuf
 xdiv clkout div2b rst_n div2 div2b vdd vss dff
-
-* wire loads: the outbuf sits against the last ring stage, the first dff about
-* 20 um away from the buffer
-xwclk clkout vss cparasitic C=3f
-xwdiv2b div2b vss cparasitic C=1f
 .ends core

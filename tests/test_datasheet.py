@@ -127,6 +127,19 @@ class Logs(unittest.TestCase):
         with self.assertRaises(make_datasheet.DataError):
             make_datasheet.capacitor_area(path, "loopfilter", "sg13_lv_nmos")
 
+    def test_core_label_and_area(self):
+        self.assertEqual(make_datasheet.netlist_label(["dff", "core"], ["pfd"]),
+                         "extracted core, dff; schematic pfd")
+        self.assertEqual(make_datasheet.netlist_label(["vco", "outbuf"], []), "extracted outbuf, vco")
+        figures = {"core.area_um2": 882.1, "core.wiring_fF": 84.6, "vco.area_um2": 602.3,
+                   "outbuf.area_um2": 95.9, "dff.area_um2": 121.6}
+        lines, area = make_datasheet.area_lines({"figures": figures})
+        self.assertEqual(area, 882.1)
+        self.assertTrue(lines[2].startswith("| core (") and lines[2].endswith("| 882.1 | 84.6 |"))
+        del figures["core.area_um2"]
+        with self.assertRaises(make_datasheet.DataError):
+            make_datasheet.area_lines({"figures": figures})
+
     def test_model_trace(self):
         time, vctrl = plots.model_trace(write(self.folder, "trace.txt", "# time_s vctrl_v\n0 0\n1e-9 0.01\n"))
         numpy.testing.assert_allclose(vctrl, [0, 0.01])

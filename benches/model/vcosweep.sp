@@ -1,7 +1,6 @@
 nostarve model bench: tuning curve of the extracted core, vctrl stepped from 0 V to vdd
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/core.spice
 
 vdd vdd 0 {vdd}
 vhv vddh 0 {vddh}

@@ -26,9 +26,10 @@ lockdetect (SystemVerilog): ref, fb, clkout, rst_n ─► lock
 ## Results
 
 The figures below come from one `make test` run through .ci/run on a clean clone of commit
-a508e31 (2026-12-24, 25.5 min on 8 cores). The vco, outbuf and dffs are simulated from their
-extracted netlists (Magic, capacitance only) and the pfd, pump and loop filter from their
-schematics, so each row names the netlists in its bench. Every lock run starts from 0 V control.
+a508e31 (2026-12-24, 25.5 min on 8 cores). The core (vco, outbuf and first dff with the wiring
+between them) is simulated as one extracted netlist and the other two dffs from their own (Magic,
+capacitance only), and the pfd, pump and loop filter from their schematics, so each row names the
+netlists in its bench. Every lock run starts from 0 V control.
 
 | Row | Limit | tt 1.2 V 27 C | ss 1.08 V -40 C | ff 1.32 V 85 C | ff 1.08 V 85 C | Netlist |
 |---|---|---|---|---|---|---|
@@ -213,8 +214,8 @@ at -40 C to ff at 85 C than with a wide input in moderate inversion (doc/failure
 | lockdetect | rtl/lockdetect.sv | Synchronised ref and fb, signed distance within one clkout cycle, 16 good cycles set lock and two misses clear it, ref_active holds the pfd in reset while ref is absent |
 
 spice/core.spice holds the vco, the outbuf and the first dff, and spice/pll.spice the top level
-(nostarve). The wiring between the core's three cells and every wire outside the core are
-estimated loads in these files and in the undrawn cells.
+(nostarve). The wiring between the core's three cells is drawn, and every wire outside the core
+is an estimated load in spice/pll.spice and in the undrawn cells.
 
 ## Layout
 
@@ -288,7 +289,7 @@ worst over every window of 10 reference cycles in that span, and spe_ps is its m
 | make typical | the lock bench at tt, printing its figures |
 | make corners | the lock and pumppfd benches at every corner, with mismatch on the pump and pfd |
 | make gds | draws the core and writes the GDS of each drawn cell |
-| make layout | make gds, then DRC, LVS, extraction and the core's vco row (signoff/nostarve_core.toml) |
+| make layout | make gds, then DRC, LVS and extraction of the core and its cells, and the core's vco row (signoff/nostarve_core.toml) |
 | make picture | the layout picture in doc/ |
 | make test | netlists, layout, unit tests, both sign-off configurations, open items |
 | make model | the model bench at tt: block simulations, the model in both simulators, one transistor acquisition |
