@@ -130,7 +130,8 @@ def spice(corner, template, name, fields):
     with open(log, errors="replace") as handle:
         output = handle.read()
     # ngspice can end a batch run with status 0 after a failed analysis
-    for marker in ("Error:", "error:", "Timestep too small", "simulation(s) aborted", "doAnalyses"):
+    for marker in ("Error:", "error:", "Timestep too small", "simulation(s) aborted", "doAnalyses",
+                   "Unable to open"):
         if marker in output:
             raise BenchError(f"{name}: ngspice reports '{marker.strip()}', see {log}")
     return output, seconds
@@ -376,8 +377,17 @@ def model_lock(log):
 # Transistor acquisition
 
 def acquisition(corner):
+    # ngspice lowercases the model's sim_args, so an absolute path breaks in a
+    # folder with capitals; the run reads a copy of the detector beside the deck
+    compiled = os.path.join(ROOT, "build", "rtl", "lockdetect.vvp")
+    if not os.path.isfile(compiled):
+        raise BenchError(f"no compiled detector {compiled} (make rtl)")
+    shutil.copy(compiled, os.path.join(corner.dir, "lockdetect.vvp"))
     with open(os.path.join(ROOT, "benches", "lockdetect_cosim.spice")) as handle:
-        cosim = handle.read().replace("$ROOT", ROOT)
+        cosim = handle.read()
+    cosim, found_vvp = re.subn(r'"\$ROOT/build/rtl/lockdetect\.vvp"', '"./lockdetect.vvp"', cosim)
+    if found_vvp != 1 or "$ROOT" in cosim:
+        raise BenchError("benches/lockdetect_cosim.spice no longer names the detector as this bench expects")
     cosim_path = os.path.join(corner.dir, "lockdetect_cosim.spice")
     with open(cosim_path, "w") as handle:
         handle.write(cosim)

@@ -676,3 +676,18 @@ stimulus of the activity run, vdd current averaged from 0.7 to 1.7 us with the f
 121.3 uW, so the flow's 139.7 uW reads 15% high. This check ran on the netlist without the
 stopped-fb count and was not repeated on the final one. The kit's cell netlists carry none of the
 wiring inside the cells, which the liberty's power tables include.
+
+Model bench lost its detector in a folder with capitals
+-------------------------------------------------------
+
+The model bench's transistor acquisition named the compiled detector by its absolute path in the
+d_cosim model's sim_args, and ngspice lowercases that string. In clean clones under folders named
+with capitals (the clean-clone CI runs of commit 3c58ac1) vvp could not open the lowercased path,
+so the acquisition ran with no detector: at three corners it ended with no lock flag ("the
+transistor run did not lock before its end"), and at one it stopped at its first time step with
+ngspice waiting in the Icarus shim and the vvp thread in run_vvp, until the process was ended.
+The phase_margin and model_agreement rows then gave no value, while every other row held. The lock
+and startup decks were not touched, since signoff copies the detector beside each run. Copies of
+the acquisition deck cut to 10 ns printed "Unable to open input file" in all of 144 runs, and
+stopped the same way in 34 of them. The bench now copies the detector into its run folder and
+names it there, and any "Unable to open" in an ngspice log fails the bench.
