@@ -181,7 +181,8 @@ are now 0.3 x 0.6 um and the vias 0.45 um apart. core is a drawn cell in both co
 every bench simulates the core as one extracted netlist, and the model and vcokit benches, which
 write their own decks, take the core from signoff's netlist and name its inner nodes as the flat
 extraction does (x1/n as x1_n). Drawn, clkout carries 8.9 fF of wiring and div2b 3.0 fF inside
-the core, against 11.4 and 3.9 fF from the cells' own wiring plus the estimates.
+the core, against 11.4 and 3.9 fF from the cells' own wiring plus the estimates (extractions of the
+clean-clone CI run of commit 92ad86d).
 
 Pump tails unequal after the cascode change
 -------------------------------------------

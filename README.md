@@ -26,43 +26,43 @@ lockdetect (SystemVerilog): ref, fb, clkout, rst_n ─► lock
 ## Results
 
 The figures below come from one `make test` run through .ci/run on a clean clone of commit
-a508e31 (2026-12-24, 25.5 min on 8 cores). The core (vco, outbuf and first dff with the wiring
+92ad86d (2026-12-25, 25.9 min on 8 cores). The core (vco, outbuf and first dff with the wiring
 between them) is simulated as one extracted netlist and the other two dffs from their own (Magic,
 capacitance only), and the pfd, pump and loop filter from their schematics, so each row names the
 netlists in its bench. Every lock run starts from 0 V control.
 
 | Row | Limit | tt 1.2 V 27 C | ss 1.08 V -40 C | ff 1.32 V 85 C | ff 1.08 V 85 C | Netlist |
 |---|---|---|---|---|---|---|
-| Lock time (us) | at most 4 | 2.59 | 2.86 | 2.55 | 2.31 | extracted core |
-| Static phase error (ps) | -100 to 100 | 15.4 | 18.6 | -7.0 | -5.1 | extracted core |
-| Control ripple, pk-pk (mV) | at most 1 | 0.789 | 0.817 | 0.888 | 0.886 | extracted core |
-| Period deviation, 10 ref cycles (ps) | at most 30 | 14.8 | 12.7 | 11.7 | 13.0 | extracted core |
-| Power in lock, with 150 uW for the detector (uW) | at most 500 | 408.4 | | | | extracted core |
-| Power in lock, analog plus the detector's measured power (uW) | at most 500 | 434.6 | | | | extracted core, routed detector |
+| Lock time (us) | at most 4 | 2.59 | 2.86 | 2.67 | 2.31 | extracted core |
+| Static phase error (ps) | -100 to 100 | 15.3 | 18.4 | -6.6 | -4.8 | extracted core |
+| Control ripple, pk-pk (mV) | at most 1 | 0.830 | 0.833 | 0.892 | 0.891 | extracted core |
+| Period deviation, 10 ref cycles (ps) | at most 30 | 14.8 | 11.9 | 10.9 | 13.8 | extracted core |
+| Power in lock, with 150 uW for the detector (uW) | at most 500 | 407.8 | | | | extracted core |
+| Power in lock, analog plus the detector's measured power (uW) | at most 500 | 434.0 | | | | extracted core, routed detector |
 | vctrl at 200 MHz (V) | 0.3 to 0.8 | 0.510 | 0.586 | 0.567 | 0.444 | extracted core |
-| vctrl at 200 MHz, kit's reading (V) | 0.3 to 0.8 | 0.632 | 0.705 | 0.697 | 0.579 | extracted core, pre_layout=1 |
-| Lock point under mismatch, 3 sigma (V) | 0.35 to 0.8 | | 0.554 to 0.622 | | 0.409 to 0.483 | extracted core |
+| vctrl at 200 MHz, kit's reading (V) | 0.3 to 0.8 | 0.631 | 0.704 | 0.697 | 0.579 | extracted core, pre_layout=1 |
+| Lock point under mismatch, 3 sigma (V) | 0.35 to 0.8 | | 0.561 to 0.613 | | 0.418 to 0.475 | extracted core |
 | hv gate in lock (V) | at most 3.3 | 2.79 | 2.41 | 3.04 | 3.16 | extracted core |
 | Droop in 1 us, pump off (mV) | at most 0.5 | 0.0001 | 0.0001 | 0.0003 | 0.0003 | extracted core |
-| First fb edge after power-up (ns) | at most 1000 | 181 | 280 | 176 | 187 | extracted core |
-| Phase margin with the T/2 delay (deg) | at least 45 | 50.8 | 49.9 | 51.9 | 52.0 | model, from extracted-core block runs |
-| Model lock time against transistors (%) | at most 20 | 1.55 | 0.02 | 1.56 | 1.73 | model and extracted core |
+| First fb edge after power-up (ns) | at most 1000 | 181 | 280 | 177 | 191 | extracted core |
+| Phase margin with the T/2 delay (deg) | at least 45 | 50.8 | 49.8 | 51.9 | 52.0 | model, from extracted-core block runs |
+| Model lock time against transistors (%) | at most 20 | 1.55 | 0.02 | 3.02 | 1.73 | model and extracted core |
 | Pump off, current into cp (nA) | at most 20 | 0.003 | 0.0004 | 0.097 | 0.073 | schematic pump, extracted vcobias |
 | Iup against Idn, 0.3 to 0.8 V (%) | at most 5 | 1.76 | 1.99 | 2.43 | 3.92 | schematic pump, extracted vcobias |
 | Loop filter's own drift, 0.3 to 0.8 V (mV/us) | at most 0.5 | 3.5e-9 | 3.7e-9 | 3.5e-9 | 3.5e-9 | schematic loop filter |
 | Least and greatest Icp, 0.3 to 0.8 V (uA) | 25 to 50 | 37.3, 38.1 | 35.9, 36.6 | 38.6, 39.5 | 37.4, 38.9 | schematic pump, extracted vcobias |
-| Tail charge, up less down (fC) | -1 to 1 | 0.018 | -0.035 | 0.216 | -0.133 | extracted core |
-| Pump and pfd static phase error (ps) | -100 to 100 | 17.0 | 16.6 | -11.1 | -6.6 | extracted core |
-| Pump and pfd static phase error under mismatch, 3 sigma (ps) | -100 to 100 | -24.1 to 56.6 | -42.2 to 75.6 | -42.8 to 18.6 | -49.6 to 34.1 | extracted core |
-| Divider speed, div2 over half the vco | 0.99 to 1.01 | 0.9999 | 1.0000 | 1.0000 | 0.9999 | extracted core |
+| Tail charge, up less down (fC) | -1 to 1 | 0.018 | -0.034 | 0.216 | -0.133 | extracted core |
+| Pump and pfd static phase error (ps) | -100 to 100 | 17.0 | 16.5 | -11.0 | -6.6 | extracted core |
+| Pump and pfd static phase error under mismatch, 3 sigma (ps) | -100 to 100 | -24.8 to 57.4 | -43.8 to 76.6 | -43.2 to 19.1 | -50.3 to 34.9 | extracted core |
+| Divider speed, div2 over half the vco | 0.99 to 1.01 | 1.0001 | 1.0000 | 1.0000 | 0.9999 | extracted core |
 | Phase noise at 1 MHz, estimate (dBc/Hz) | at most -95 (stretch) | -86.9 | -83.2 | -88.0 | -86.4 | extracted core |
 
 The mismatch rows take 30 fixed-seed samples of the pump, the pfd and the core at the loop's
 own lock point, which pumppfd finds and prints. The corner ff_1p08V_85C runs with vddh at
-3.6 V, the worst case for the hv gate. The vco's gain at the lock point is 477 to 514 MHz/V,
+3.6 V, the worst case for the hv gate. The vco's gain at the lock point is 478 to 521 MHz/V,
 f0 at 0 V control 88 to 118 MHz and fmax at vdd 375 to 599 MHz. The model locks in 2.35 to
 2.87 us, the same in Icarus and Verilator, against 2.31 to 2.86 us for the transistors, with a
-loop crossover of 1.65 to 1.86 MHz. Each lock run takes 818 to 1005 CPU seconds and prints them
+loop crossover of 1.65 to 1.86 MHz. Each lock run takes 888 to 1010 CPU seconds and prints them
 as cpu_s. The loop filter's drift is at the solver's resolution, since the kit's hv models carry
 no gate current.
 
@@ -83,9 +83,9 @@ stopped fb, and the other seventeen sit behind one sg13g2_lgcp_1 that opens on t
 an edge in flight. The flow takes the detector's power from OpenSTA on the routed netlist, with
 the activity of an in-lock Icarus simulation of the same netlist annotated onto every pin and
 each flip-flop's clock power counted once. It reads 176.2 uW at 200 MHz in lock, over the 150 uW
-that the lock bench adds for it (signoff/pending), so the power row's 408.4 uW reads 26 uW low,
+that the lock bench adds for it (signoff/pending), so the power row's 407.8 uW reads 26 uW low,
 and a transistor run of an earlier netlist read the method 15% high (design failures, "The lock
-detector's power, third attempt"). The whole IP takes 434.6 uW at tt (258.4 uW analog from the
+detector's power, third attempt"). The whole IP takes 434.0 uW at tt (257.8 uW analog from the
 lock bench plus 176.2 uW), which the goal power_in_lock_uw holds under the specification's 500
 uW. The phase-noise rows are stretch goals and stay missed: the ring stage's own noise alone
 reads -93.65 dBc/Hz at tt and -84.05 at ss, 1.08 V, -40 C (pnoise split by device on copies of
@@ -172,8 +172,8 @@ allowed 0.5 mV as a 3 MHz tone at every corner. No other tone frequency has been
 
 The loop has Icp of 35.9 to 39.5 uA at DC over 0.3 to 0.8 V (mirrored from iref), R1 = 5 kohm
 (rppd), C1 = 60 pF of hv gate, C2 = 2.4 pF of cap_cmim and, on the extracted core, a VCO gain of
-477 to 514 MHz/V at the lock point, all from the run named under Results. With these the model
-bench's linear loop keeps 49.9 to 52.0 deg of phase margin at a crossover of 1.65 to 1.86 MHz.
+478 to 521 MHz/V at the lock point, all from the run named under Results. With these the model
+bench's linear loop keeps 49.8 to 52.0 deg of phase margin at a crossover of 1.65 to 1.86 MHz.
 R2 (2 kohm) and C3 (0.5 pF) form a pole near 150 MHz at the pump output, so the pump's switching
 transients reach the control node averaged over a nanosecond.
 
@@ -220,20 +220,45 @@ is an estimated load in spice/pll.spice and in the undrawn cells.
 ## Layout
 
 The core (vco, outbuf, first dff) is drawn by layout/core.tcl, one Magic script that places the
-kit's device generators and writes each cell's GDS into build/gds (`make gds`). The vco's
-PMOS starve devices sit in one row with MPD and MPM and a dummy at each end, and the NMOS starve
-devices with MND likewise. The five stages are identical slices, each with its node load below
-it, and the return wire n5 runs on metal4. RS is one rppd generator call of three 7 um segments
-beside MIN. A closed substrate guard ring surrounds the ring and its bias, and the outbuf sits
-outside it with its own supply straps for its last two stages. Every bench that uses the core
-simulates the extracted netlists, which signoff builds from this GDS in every run.
+kit's device generators and writes the GDS of the core and of each of its cells into build/gds
+(`make gds`). The vco's PMOS starve devices sit in one row with MPD and MPM and a dummy at each
+end, and the NMOS starve devices with MND likewise. The five stages are identical slices, each
+with its node load below it, and the return wire n5 runs on metal4. RS is one rppd generator
+call of three 7 um segments beside MIN. A closed substrate guard ring surrounds the ring and its
+bias, and the outbuf sits outside it with its own supply straps for its last two stages.
 
-In the same run, signoff's KLayout DRC and netgen LVS passed on all six drawn cells, and the
-drawn core's own configuration (signoff/nostarve_core.toml) read vctrl at 200 MHz of 0.523 V at
-tt, 0.583 V at ss and 0.592 V at ff on the vco, outbuf and dff alone (limit 0.3 to 0.8 V).
+The core's top cell places the outbuf beside the ring and the dff turned upright beside the
+outbuf, and draws the wiring between them. ringbuf runs on metal3 from the ring's output to the
+outbuf's input, clkout on metal3 from the outbuf's output down the dff's clock line, and the
+dff's qb on metal3 to its d. vdd is a metal4 strap over the three cells that meets the vco's
+rail, the outbuf's supply pin (where its last two stages meet its input stage) and the dff's
+rail. vss is a metal2 strap under the outbuf from the vco's guard ring to the dff's rail. The
+seven ports are labelled in the top cell:
+
+| Port | Layer | Place |
+|---|---|---|
+| vctrl | metal2 | left edge, at the vco's input |
+| ioff | metal2 | top edge, above the vco's bias |
+| rst_n | metal2 | top edge of the dff |
+| clkout | metal3 | between the outbuf and the dff |
+| div2 | metal2 | bottom edge of the dff |
+| vdd | metal4 | strap across the top |
+| vss | metal2 | strap along the bottom |
+
+signoff extracts the core from this GDS as a whole in every run and matches it against
+spice/core.spice, and every bench that uses the core simulates that one netlist. The other two
+dffs of the divider are simulated from the dff's own extraction.
+
+In the same run, signoff's KLayout DRC and netgen LVS passed on the core and on its six drawn
+cells, and the drawn core's own configuration (signoff/nostarve_core.toml) read vctrl at 200 MHz
+of 0.523 V at tt, 0.582 V at ss and 0.592 V at ff on the core alone (limit 0.3 to 0.8 V).
+signoff judges that figure in the own row core_whole_vco_range. The locked row core_vco_range
+names the vco, which signoff no longer finds in the bench once the core is extracted whole, so it
+stays open as a tool item in signoff/pending and that configuration ends SIGNOFF OPEN.
 
 | Cell | Area (um2) | Wiring capacitance of the cell's own drawing (fF) |
 |---|---|---|
+| core (vco, outbuf and dff with the wiring between them) | 882.1 | 84.6 |
 | vco (vcobias, five vcostage and five vcoload) | 602.3 | 44.1 |
 | vcobias | 270.6 | 10.8 |
 | vcostage | 33.2 | 4.3 |
@@ -241,10 +266,9 @@ tt, 0.583 V at ss and 0.592 V at ff on the vco, outbuf and dff alone (limit 0.3 
 | outbuf | 95.9 | 13.5 |
 | dff | 121.6 | 25.0 |
 
-The three cells placed side by side make a core of 45.4 x 19.4 um (881 um2), as layout/core.tcl
-reports. In the extracted vco of that run the ring's return node n5 carries 3.34 fF of wiring
-against 2.60 to 2.62 fF on the other four nodes; the difference is stated, not matched by the
-dummies.
+The core measures 45.4 x 19.4 um. Inside it clkout carries 8.9 fF of wiring and div2b
+3.0 fF. The ring's return node n5 carries 3.29 fF of wiring against 2.60 to 2.62 fF on the
+other four nodes; the difference is stated, not matched by the dummies.
 
 ![Drawn core: vco inside its guard ring, outbuf, dff](doc/core_layout.png)
 
@@ -273,7 +297,7 @@ The picture is generated by layout/picture.py (`make picture`).
 | drift | held-off pump, vco bias and loop filter at DC from 0 V to vdd, the filter's capacitance at 10 kHz; outside CI (make drift) | veq_v, t_from_0p35v_s, t_from_0p8v_s, drift_0p35v_mv_per_ms, drift_0p55v_mv_per_ms, drift_0p8v_mv_per_ms, c_filter_pf |
 | lock_relock | the lock bench's circuit started from the drift's settled control in place of 0 V; a recorded run, not in CI | vctrl_start_v, vctrl_max_v, vc1_min_v and the lock bench's figures |
 
-The drawn-core configuration runs its own vco bench (benches/vcocore.sp) on the drawn cells alone,
+The drawn-core configuration runs its own vco bench (benches/vcocore.sp) on the drawn core alone,
 with the offset current from the bench, and shares the sweep (benches/vcosweep.inc) with the vco
 bench. The benches that need the lock point find it themselves by a secant search on the core.
 

@@ -17,7 +17,7 @@ ref ──► ┌─────┐ up_n ┌────────────
 lockdetect (SystemVerilog): ref, fb, clkout, rst_n ─► lock
 ```
 
-Every figure below comes from the clean-clone CI run of commit a508e31 (build/signoff/nostarve), unless its table names another run. The vco, outbuf and first dff are simulated from their extracted netlists (Magic, capacitance only), and each table and plot names the netlists of its bench.
+Every figure below comes from the clean-clone CI run of commit 92ad86d (build/signoff/nostarve), unless its table names another run. The core (vco, outbuf and first dff with the wiring between them) is simulated as one extracted netlist and the other two dffs from their own (Magic, capacitance only), and each table and plot names the netlists of its bench.
 
 ## Pins
 
@@ -54,8 +54,8 @@ At power-up vc1 starts at 0 V, so the whole of vddh is across the hv gate until 
 |---|---|---|
 | tt 1.2 V 27 C | 3.3 | 0 |
 | ss 1.08 V -40 C | 3 | 0 |
-| ff 1.32 V 85 C | 3.6 | 1067 |
-| ff 1.08 V 85 C | 3.6 | 1225 |
+| ff 1.32 V 85 C | 3.6 | 1063 |
+| ff 1.08 V 85 C | 3.6 | 1224 |
 
 ## Electrical characteristics
 
@@ -64,18 +64,18 @@ Every lock run starts from 0 V control. The status is the sign-off tool's verdic
 | Row | Limit | Unit | tt 1.2 V 27 C | ss 1.08 V -40 C | ff 1.32 V 85 C | ff 1.08 V 85 C | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
 | Lock at the typical corner, from 0 V control | at most 4 | us | 2.59 |  |  |  | lock | met |
-| Lock from 0 V control: output within 0.5% of 200 MHz and flag set | at most 4 | us | 2.59 | 2.86 | 2.55 | 2.31 | lock | met |
-| Static phase error in lock, fb after ref | -100 to 100 | ps | 15.4 | 18.6 | -7 | -5.09 | lock | met |
-| Static phase error under mismatch, pump and PFD | -100 to 100 | ps | -24.1 to 56.6 (3sigma of 30 samples) |  |  |  | pumppfd | met |
-| Control ripple in lock, peak to peak | at most 1 | mV | 0.789 | 0.817 | 0.888 | 0.886 | lock | met |
-| Period deviation over 10 reference cycles in lock, peak to peak | at most 30 | ps | 14.8 | 12.7 | 11.7 | 13 | lock | met |
+| Lock from 0 V control: output within 0.5% of 200 MHz and flag set | at most 4 | us | 2.59 | 2.86 | 2.67 | 2.31 | lock | met |
+| Static phase error in lock, fb after ref | -100 to 100 | ps | 15.3 | 18.4 | -6.62 | -4.84 | lock | met |
+| Static phase error under mismatch, pump and PFD | -100 to 100 | ps | -24.8 to 57.4 (3sigma of 30 samples) |  |  |  | pumppfd | met |
+| Control ripple in lock, peak to peak | at most 1 | mV | 0.83 | 0.833 | 0.892 | 0.891 | lock | met |
+| Period deviation over 10 reference cycles in lock, peak to peak | at most 30 | ps | 14.8 | 11.9 | 10.9 | 13.8 | lock | met |
 | Control voltage at which the VCO reaches 200 MHz | 0.3 to 0.8 | V | 0.51 | 0.586 | 0.567 | 0.444 | vco | met |
 | Control droop in 1 us with the pump held off | at most 0.5 | mV | 0.0001 | 0.0001 | 0.0003 | 0.0003 | droop | met |
 | Power in lock | at most 500 | uW | 408 |  |  |  | lock | met |
 | VCO phase noise at 1 MHz offset, estimated from .noise of one delay stage | at most -95 (stretch) | dBc/Hz | -86.9 |  |  |  | pnoise | missed (stretch) |
-| First divided edge after the supplies ramp up | at most 1000 | ns | 181 | 280 | 176 | 187 | startup | met |
-| Loop phase margin with the sampling delay, from block simulations | at least 45 | deg | 50.8 | 49.9 | 51.9 | 52 | model | met |
-| Lock time of the real-number model against the transistors | at most 20 | % | 1.55 | 0.02 | 1.56 | 1.73 | model | met |
+| First divided edge after the supplies ramp up | at most 1000 | ns | 181 | 280 | 177 | 191 | startup | met |
+| Loop phase margin with the sampling delay, from block simulations | at least 45 | deg | 50.8 | 49.8 | 51.9 | 52 | model | met |
+| Lock time of the real-number model against the transistors | at most 20 | % | 1.55 | 0.02 | 3.02 | 1.73 | model | met |
 | Lock detector bench around the model, failed checks | at most 0 |  | 0 |  |  |  | lockdetect_bench | met |
 | Lock detector reset test in Icarus, unknown outputs | at most 0 |  | 0 |  |  |  | lockdetect_reset | met |
 | Lock detector worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | 0.139 |  |  |  | lockdetect_flow | met |
@@ -86,34 +86,34 @@ Every lock run starts from 0 V control. The status is the sign-off tool's verdic
 | Loop filter's own leakage over 0.3 to 0.8 V, as control drift with the pump held off | at most 0.5 | mV/us | 3.52e-09 | 3.67e-09 | 3.53e-09 | 3.53e-09 | filterleak | met |
 | Least of the up and down currents over 0.3 to 0.8 V, inside the range of Icp over which the loop keeps its phase margin | at least 25 | uA | 37.3 | 35.9 | 38.6 | 37.4 | pumpdc | met |
 | Greatest of the up and down currents over 0.3 to 0.8 V, inside the range of Icp over which the loop keeps its phase margin | at most 50 | uA | 38.1 | 36.6 | 39.5 | 38.9 | pumpdc | met |
-| Up tail charge less down tail charge, after the reset window | -1 to 1 | fC | 0.0182 | -0.0352 | 0.216 | -0.133 | pumptail | met |
-| Static phase error of the pump and pfd without mismatch | -100 to 100 | ps | 17 | 16.6 | -11.1 | -6.59 | pumppfd | met |
+| Up tail charge less down tail charge, after the reset window | -1 to 1 | fC | 0.0182 | -0.0337 | 0.216 | -0.133 | pumptail | met |
+| Static phase error of the pump and pfd without mismatch | -100 to 100 | ps | 17 | 16.5 | -11 | -6.59 | pumppfd | met |
 | Voltage across the hv capacitor's gate oxide in lock, vddh less the lowest vc1 | at most 3.3 | V | 2.79 | 2.41 | 3.04 | 3.16 | lock | met |
-| Static phase error under mismatch, pump and PFD | -100 to 100 | ps |  | -42.2 to 75.6 (3sigma of 30 samples) | -42.8 to 18.6 (3sigma of 30 samples) | -49.6 to 34.1 (3sigma of 30 samples) | pumppfd | met |
-| Lock point that pumppfd finds, mean plus and minus 3 sigma of mismatch, inside the range that keeps the hv gate within 3.3 V at vddh 3.6 V | 0.35 to 0.8 | V |  | 0.554 to 0.622 (3sigma of 30 samples) |  | 0.409 to 0.483 (3sigma of 30 samples) | pumppfd | met |
-| Control voltage at which the extracted core reaches 200 MHz, with the kit's overlap and gate charge kept (pre_layout=1) | 0.3 to 0.8 | V | 0.632 | 0.705 | 0.697 | 0.579 | vcokit | met |
-| First divider's output frequency over half the VCO's, with vctrl at vdd | 0.99 to 1.01 |  | 0.99993 | 0.99996 | 1 | 0.99993 | vco | met |
+| Static phase error under mismatch, pump and PFD | -100 to 100 | ps |  | -43.8 to 76.6 (3sigma of 30 samples) | -43.2 to 19.1 (3sigma of 30 samples) | -50.3 to 34.9 (3sigma of 30 samples) | pumppfd | met |
+| Lock point that pumppfd finds, mean plus and minus 3 sigma of mismatch, inside the range that keeps the hv gate within 3.3 V at vddh 3.6 V | 0.35 to 0.8 | V |  | 0.561 to 0.613 (3sigma of 30 samples) |  | 0.418 to 0.475 (3sigma of 30 samples) | pumppfd | met |
+| Control voltage at which the extracted core reaches 200 MHz, with the kit's overlap and gate charge kept (pre_layout=1) | 0.3 to 0.8 | V | 0.631 | 0.704 | 0.697 | 0.579 | vcokit | met |
+| First divider's output frequency over half the VCO's, with vctrl at vdd | 0.99 to 1.01 |  | 1.0001 | 1 | 0.99999 | 0.99994 | vco | met |
 | VCO phase noise estimate at 1 MHz offset at every corner | at most -95 (stretch) | dBc/Hz | -86.9 | -83.2 | -88 | -86.4 | pnoise | missed (stretch) |
 | Lock detector power in lock at 200 MHz, typical standard-cell corner, with the activity of an in-lock simulation of the routed netlist | at most 150 (stretch) | uW | 176 |  |  |  | lockdetect_flow | missed (stretch) |
 
-The lock bench's power in lock adds 150 uW for the lock detector, which d_cosim simulates without drawing current. The detector's own flow reports 176.2 uW at 200 MHz in lock (row lockdetect_power; OpenSTA on the routed netlist, with the activity of an in-lock simulation of that netlist and each flip-flop's clock power counted once), so the whole IP takes 434.6 uW at tt (258.4 uW analog plus 176.2 uW), against the specification's 500 uW.
+The lock bench's power in lock adds 150 uW for the lock detector, which d_cosim simulates without drawing current. The detector's own flow reports 176.2 uW at 200 MHz in lock (row lockdetect_power; OpenSTA on the routed netlist, with the activity of an in-lock simulation of that netlist and each flip-flop's clock power counted once), so the whole IP takes 434.0 uW at tt (257.8 uW analog plus 176.2 uW), against the specification's 500 uW.
 
 | Bench | Netlists |
 |---|---|
-| lock | extracted core; schematic chargepump, loopfilter, pfd, sg13g2_buf_1 |
-| pumppfd | extracted core; schematic chargepump, loopfilter, pfd, sg13g2_buf_1 |
+| lock | extracted core, dff; schematic chargepump, loopfilter, pfd, sg13g2_buf_1 |
+| pumppfd | extracted core, dff; schematic chargepump, loopfilter, pfd, sg13g2_buf_1 |
 | vco | extracted core; schematic chargepump, loopfilter |
 | droop | extracted core; schematic chargepump, loopfilter, pfd |
-| pnoise | extracted core; schematic chargepump |
-| startup | extracted core; schematic chargepump, loopfilter, pfd, sg13g2_buf_1 |
+| pnoise | extracted core, vcoload, vcostage; schematic chargepump |
+| startup | extracted core, dff; schematic chargepump, loopfilter, pfd, sg13g2_buf_1 |
 | model | model, with parameters from block simulations at the corner |
 | lockdetect_bench | logic, the detector's RTL around the model |
 | lockdetect_reset | logic, the synthesised netlist in Icarus |
 | lockdetect_flow | logic, the stock OpenROAD flow |
 | pumpdc | extracted vcobias; schematic chargepump, pfd |
 | filterleak | schematic loopfilter |
-| pumptail | extracted core; schematic chargepump, loopfilter, pfd, sg13g2_buf_1 |
-| vcokit | extracted core; schematic chargepump, loopfilter |
+| pumptail | extracted core, dff; schematic chargepump, loopfilter, pfd, sg13g2_buf_1 |
+| vcokit | extracted core, dff, outbuf, vco, vcobias, vcoload, vcostage; schematic chargepump, loopfilter |
 
 ## Loop model
 
@@ -125,18 +125,18 @@ To show what the hv capacitor buys, the droop bench was also run with a twin loo
 
 | Corner | C1 | Gate area (um2) | vctrl at lock (V) | Drift in 1 us (mV) | Leakage (nA) | Droop at 0.3 V, magnitude (mV) | Run |
 |---|---|---|---|---|---|---|---|
-| tt 1.2 V 27 C | hv PMOS to vddh | 13440 | 0.508 | -0.0001 | -0.00624 | 0.0001 | clean-clone CI run of commit a508e31 |
-| tt 1.2 V 27 C | thin-oxide NMOS to vss | 5500 | 0.508 | -0.3823 | -23.9 | 0.0485 | make droop-compare on commit a508e31 |
-| ff 1.32 V 85 C | hv PMOS to vddh | 13440 | 0.565 | -0.0003 | -0.0187 | 0.0014 | clean-clone CI run of commit a508e31 |
-| ff 1.32 V 85 C | thin-oxide NMOS to vss | 5500 | 0.565 | -3.7126 | -232 | 0.3730 | make droop-compare on commit a508e31 |
+| tt 1.2 V 27 C | hv PMOS to vddh | 13440 | 0.508 | -0.0001 | -0.00624 | 0.0001 | clean-clone CI run of commit 92ad86d |
+| tt 1.2 V 27 C | thin-oxide NMOS to vss | 5500 | 0.508 | -0.3816 | -23.8 | 0.0485 | make droop-compare on commit 92ad86d |
+| ff 1.32 V 85 C | hv PMOS to vddh | 13440 | 0.565 | -0.0003 | -0.0187 | 0.0013 | clean-clone CI run of commit 92ad86d |
+| ff 1.32 V 85 C | thin-oxide NMOS to vss | 5500 | 0.565 | -3.7162 | -232 | 0.3730 | make droop-compare on commit 92ad86d |
 
-At tt 1.2 V 27 C the thin-oxide C1 droops 0.382 mV in 1 us and the hv array 0.0001 mV, against the specification's limit of 0.5 mV. At ff 1.32 V 85 C the thin-oxide C1 droops 3.71 mV in 1 us and the hv array 0.0003 mV, against the specification's limit of 0.5 mV.
+At tt 1.2 V 27 C the thin-oxide C1 droops 0.382 mV in 1 us and the hv array 0.0001 mV, against the specification's limit of 0.5 mV. At ff 1.32 V 85 C the thin-oxide C1 droops 3.72 mV in 1 us and the hv array 0.0003 mV, against the specification's limit of 0.5 mV.
 
 The thin-oxide gate leaks into vc1 through its tunneling current, and the hv gate does not, since the kit's hv models carry no gate tunneling current.
 
 ## Records on the model and long transistor runs
 
-The vddh tone sweep and ramps are too long for transistors in CI and run on the model with the tt parameters (make vddh-sweep on commit a508e31, make vddh-sweep; model). A tone of 0.5 mV peak-to-peak is applied on vddh, to which C1 is referred, and the period deviation and ripple are the worst over 10-cycle windows. The model has none of the transistors' own disturbances, so it reads lower than the lock bench does at 3 MHz.
+The vddh tone sweep and ramps are too long for transistors in CI and run on the model with the tt parameters (commit 92ad86d, make vddh-sweep; model). A tone of 0.5 mV peak-to-peak is applied on vddh, to which C1 is referred, and the period deviation and ripple are the worst over 10-cycle windows. The model has none of the transistors' own disturbances, so it reads lower than the lock bench does at 3 MHz.
 
 | vddh tone (MHz) | Period deviation, 10 cycles (ps) | Control ripple (mV) | Lock held |
 |---|---|---|---|
@@ -160,7 +160,7 @@ The vddh tone sweep and ramps are too long for transistors in CI and run on the 
 | 0.2 | high | dropped, then set again | 12.790 / -12.861 | 0.3704 to 0.4867 |
 | 0.05 | low | low throughout | none | -0.2432 to 1.5232 |
 
-With the parameters of ff, 1.32 V, 85 C (tests/cases/model_ff.params, make vddh-sweep on commit a508e31, make vddh-sweep; model), where vddh is 3.6 V:
+With the parameters of ff, 1.32 V, 85 C (tests/cases/model_ff.params, commit 92ad86d, make vddh-sweep; model), where vddh is 3.6 V:
 
 | vddh tone (MHz) | Period deviation, 10 cycles (ps) | Control ripple (mV) | Lock held |
 |---|---|---|---|
@@ -190,10 +190,11 @@ Over a long reference loss the held-off control drifts to where the pump's held-
 
 ## Drawn core
 
-The core holds the vco, the outbuf and the first dff, drawn in Magic and checked by DRC, LVS and extraction in the drawn core's own sign-off run, the clean-clone CI run of commit a508e31 (build/signoff/nostarve_core), whose verdict was PASS. Its three cells cover 820 um2 before placement.
+The core holds the vco, the outbuf and the first dff, drawn in Magic and checked by DRC, LVS and extraction in the drawn core's own sign-off run, the clean-clone CI run of commit 92ad86d (build/signoff/nostarve_core), whose verdict was OPEN. The core's top cell places the three and draws clkout, the dff's qb to d and both supplies between them, with its seven ports labelled, and covers 882 um2. Every bench simulates the core as one extracted netlist.
 
 | Cell | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
+| core (vco, outbuf and dff with the wiring between them) | 882.1 | 84.6 |
 | vco | 602.3 | 44.1 |
 | vcobias (in the vco) | 270.6 | 10.8 |
 | vcostage (in the vco) | 33.2 | 4.3 |
@@ -201,7 +202,7 @@ The core holds the vco, the outbuf and the first dff, drawn in Magic and checked
 | outbuf | 95.9 | 13.5 |
 | dff | 121.5 | 25.0 |
 
-On the drawn cells alone, vctrl at 200 MHz reads 0.523 V at tt_1p20V_27C, 0.583 V at ss_1p08V_m40C, 0.592 V at ff_1p32V_85C (limit 0.3 to 0.8 V).
+On the core alone, extracted as a whole, vctrl at 200 MHz reads 0.523 V at tt_1p20V_27C, 0.582 V at ss_1p08V_m40C, 0.592 V at ff_1p32V_85C (row core_whole_vco_range, limit 0.3 to 0.8 V). The locked row core_vco_range names the vco, which signoff does not find in the bench once the core is extracted whole, so it stays open as a tool item.
 
 ![Drawn core: vco inside its guard ring, outbuf, dff](core_layout.png)
 
@@ -215,7 +216,7 @@ VCO frequency against vctrl at every corner, from the vco bench's sweep (extract
 
 ![VCO curve at every corner](datasheet_vco.png)
 
-Lock from 0 V control at tt: vctrl, and the clkout frequency averaged over each reference cycle, from lock.raw (extracted core; schematic chargepump, loopfilter, pfd, sg13g2_buf_1). The band is 200 MHz plus or minus 0.5%, and the dotted line is the last rise of the lock flag. The dashed line is the model at the same corner.
+Lock from 0 V control at tt: vctrl, and the clkout frequency averaged over each reference cycle, from lock.raw (extracted core, dff; schematic chargepump, loopfilter, pfd, sg13g2_buf_1). The band is 200 MHz plus or minus 0.5%, and the dotted line is the last rise of the lock flag. The dashed line is the model at the same corner.
 
 ![Lock transient at tt](datasheet_lock.png)
 
