@@ -162,8 +162,8 @@ they couple 1.8 fF and it divides to 1.0 GHz.
 Layout: the core was checked only cell by cell
 ----------------------------------------------
 
-The core's top cell placed the vco, the outbuf and the turned dff and drew one metal3 strap,
-from the ring's output to the buffer's input. clkout did not reach the dff's clock, qb did not
+The core's top cell, as layout/core.tcl drew it, placed the vco, the outbuf and the turned dff
+and drew one metal3 strap, from the ring's output to the buffer's input. clkout did not reach the dff's clock, qb did not
 reach d, the three cells' vdd stayed three nets and no port was labelled, so a core made from
 that GDS would not divide. No check saw it, because the drawn-core configuration listed the vco
 and the library cells one by one, each matched its own schematic, and every bench joined the
@@ -181,8 +181,8 @@ are now 0.3 x 0.6 um and the vias 0.45 um apart. core is a drawn cell in both co
 every bench simulates the core as one extracted netlist, and the model and vcokit benches, which
 write their own decks, take the core from signoff's netlist and name its inner nodes as the flat
 extraction does (x1/n as x1_n). Drawn, clkout carries 8.9 fF of wiring and div2b 3.0 fF inside
-the core, against 11.4 and 3.9 fF from the cells' own wiring plus the estimates (extractions of the
-clean-clone CI run of commit 92ad86d).
+the core, against 11.4 and 3.9 fF from the cells' own wiring plus the estimates (the extracted
+capacitors on each net summed, in the extractions of the clean-clone CI run of commit 92ad86d).
 
 Pump tails unequal after the cascode change
 -------------------------------------------

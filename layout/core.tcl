@@ -663,8 +663,9 @@ shape metal3 [expr {$xqb - 0.15}] [expr {$gy1 + 0.4}] [expr {$xd + 0.1}] [expr {
 
 # vdd on metal4 over the top of the three cells: the vco's rail, the outbuf's
 # pin, where its own output straps meet its input stage's rail, and the dff's
-# rail
-# The pads between the cuts are grown to the kit's least metal area.
+# rail. Metal4, because the dff's clk line reaches its top edge on metal3.
+
+# Via stack; the pads between the cuts are grown to the kit's least metal area
 proc stack {x y} {
     cut via1 $x $y
     cut via2 $x $y

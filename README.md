@@ -69,7 +69,11 @@ no gate current.
 signoff reads the extracted MOS with pre_layout=0, which leaves out the kit's overlap and gate
 charge, so the vcokit bench also reads the lock point with pre_layout=1 (the kit's reading).
 The pump benches and lock runs in that reading, and the six crossings of the specification's
-ranges in both readings, are recorded in doc/crossings.rst. At the crossings the block benches
+ranges in both readings, are recorded in doc/crossings.rst. Those runs predate the core's
+extraction as a whole and were not repeated on it. The whole core carries 2.5 fF less on clkout
+and 0.9 fF less on div2b than the earlier estimates, and at the four CI corners its lock point
+moved by at most 1 mV in either reading (vco and vcokit benches, clean-clone CI runs of commits
+a508e31 and 92ad86d). At the crossings the block benches
 ran in both readings without mismatch, and the lock bench at five of the twelve crossing and
 reading pairs. Every row that those runs carry holds, with a lock time of up to 3.82 us (ss
 devices at 1.08 V and 85 C in the kit's reading, where Kv falls to 279 MHz/V) and a phase margin
