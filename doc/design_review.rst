@@ -144,16 +144,22 @@ plan as written.
        bench had a clean vddh, so a user with 10 mV of rail ripple gets about 80 ps against
        30 ps.
      - medium
-     - The port table allows 0.5 mV peak-to-peak of vddh ripple from 0.1 to 20 MHz, and the lock
-       bench applies it as a tone at 3 MHz, where it reaches vctrl almost unattenuated.
-     - lock bench at every corner, through period_dev_ps and ripple_mv. No other tone frequency
-       is run yet (pending).
+     - The port table allows 0.5 mV peak-to-peak of vddh ripple from 0.1 to 20 MHz, 0.4 mV above
+       0.5 and below 3 MHz (R6), and the lock bench applies 0.5 mV as a tone at 3 MHz, where it
+       reaches vctrl almost unattenuated.
+     - lock bench at every corner at 3 MHz, through period_dev_ps and ripple_mv. The other tones
+       have run on the model (make vddh-sweep) and, at 1 and 1.5 MHz, in lock runs outside CI.
    * - R5
      - The core's top cell left clkout, qb to d and vdd open and labelled no port, and no
        check ran on the core whole.
      - high
      - Straps and labels drawn, core listed as a drawn cell.
      - core's DRC, LVS and extraction.
+   * - R6
+     - 0.5 mV vddh ripple at 1 to 1.5 MHz failed the 1 mV control-ripple limit at ff, 85 C.
+     - medium
+     - 0.4 mV allowed above 0.5 and below 3 MHz.
+     - Port tables; not run on transistors.
 
 Changes after the review
 ------------------------
@@ -394,8 +400,8 @@ belong to those modes and will come with them.
        frequencies: with the 20 to 24 pF of cap_cmim that fits over the array, the phase margin
        falls to about 20 deg.
      - high
-     - The rail stays unfiltered inside the IP, and the port table keeps the 0.5 mV limit on
-       vddh ripple.
+     - The rail stays unfiltered inside the IP, and the port table keeps its limit on vddh
+       ripple (R4).
      - Nothing to build. The lock bench applies the allowed ripple as a 3 MHz tone at every
        corner.
    * - M9

@@ -35,6 +35,9 @@ VDDH_RAMP_V_PER_US = 0.05
 DETECTOR_ALLOWANCE_UW = 150
 VDDH_RIPPLE_MV_PP = 0.5
 VDDH_RIPPLE_BAND_MHZ = (0.1, 20)
+# lower where the loop peaks near its crossover, open at both ends
+VDDH_RIPPLE_PEAK_MV_PP = 0.4
+VDDH_RIPPLE_PEAK_BAND_MHZ = (0.5, 3)
 HV_GATE_LIMIT_V = 3.3
 # the lock bench's supply (benches/lockcore.inc): 1 ohm and three 60 x 60 um cap_cmim
 VDD_SOURCE_OHM = 1
@@ -544,8 +547,11 @@ def build(args):
         f"{number(max(vddhs))} | V |")
     add(f"| Temperature | {number(min(temps))} | {number(tt['temp'])} | {number(max(temps))} | C |")
     add(f"| vddh ramp rate | | | {VDDH_RAMP_V_PER_US} | V/us |")
-    add(f"| vddh ripple, {VDDH_RIPPLE_BAND_MHZ[0]} to {VDDH_RIPPLE_BAND_MHZ[1]} MHz | | | "
+    add(f"| vddh ripple, {VDDH_RIPPLE_BAND_MHZ[0]} to {VDDH_RIPPLE_PEAK_BAND_MHZ[0]} MHz and "
+        f"{VDDH_RIPPLE_PEAK_BAND_MHZ[1]} to {VDDH_RIPPLE_BAND_MHZ[1]} MHz | | | "
         f"{VDDH_RIPPLE_MV_PP} | mV pk-pk |")
+    add(f"| vddh ripple, above {VDDH_RIPPLE_PEAK_BAND_MHZ[0]} and below "
+        f"{VDDH_RIPPLE_PEAK_BAND_MHZ[1]} MHz | | | {VDDH_RIPPLE_PEAK_MV_PP} | mV pk-pk |")
     add(f"| vdd source resistance | | | {VDD_SOURCE_OHM} | ohm |")
     add(f"| vdd decoupling on chip, at the IP | {VDD_DECOUPLING_PF} | | | pF |")
     add("")
@@ -558,7 +564,11 @@ def build(args):
         f"couples a ramp on vddh onto vc1 almost one for one, and the pump is held off both while "
         f"rst_n is low and while ref is absent. The ripple limit comes from the same coupling, "
         f"because ripple between the loop bandwidth and the pole of R1 and C2 reaches the control node "
-        f"and the loop answers it with correction pulses.")
+        f"and the loop answers it with correction pulses. The limit is lower above "
+        f"{VDDH_RIPPLE_PEAK_BAND_MHZ[0]} and below {VDDH_RIPPLE_PEAK_BAND_MHZ[1]} MHz, where the loop "
+        f"peaks near its crossover: {VDDH_RIPPLE_MV_PP} mV at 1 to 1.5 MHz makes the control ripple "
+        f"fail its 1 mV limit at ff, 85 C at both supplies (lock runs outside CI on the design of "
+        f"commit 990b795). The lower limit has not been run on transistors.")
     add("")
     add(f"At power-up vc1 starts at 0 V, so the whole of vddh is across the hv gate until the loop has "
         f"lifted vc1. With vddh above {HV_GATE_LIMIT_V} V the gate is overstressed at every power-up, "

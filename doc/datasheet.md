@@ -24,7 +24,7 @@ Every figure below comes from the clean-clone CI run of commit 92ad86d (build/si
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | Core, 1.08 to 1.32 V |
-| vddh | supply | Capacitor rail, 3.0 to 3.6 V, no DC load. It must ramp no faster than 0.05 V/us, and only before vdd or while the lock flag is set, and carry no more than 0.5 mV peak-to-peak of ripple between 0.1 and 20 MHz |
+| vddh | supply | Capacitor rail, 3.0 to 3.6 V, no DC load. It must ramp no faster than 0.05 V/us, and only before vdd or while the lock flag is set, and carry no more than 0.4 mV peak-to-peak of ripple above 0.5 and below 3 MHz, and no more than 0.5 mV in the rest of 0.1 to 20 MHz |
 | iref | input | Bias current, 10 uA sunk into the IP |
 | ref | input | 25 MHz reference, CMOS levels |
 | rst_n | input | Active-low reset of the pfd, the divider and the lock detector |
@@ -40,13 +40,14 @@ Every figure below comes from the clean-clone CI run of commit 92ad86d (build/si
 | Capacitor rail vddh | 3 | 3.3 | 3.6 | V |
 | Temperature | -40 | 27 | 85 | C |
 | vddh ramp rate | | | 0.05 | V/us |
-| vddh ripple, 0.1 to 20 MHz | | | 0.5 | mV pk-pk |
+| vddh ripple, 0.1 to 0.5 MHz and 3 to 20 MHz | | | 0.5 | mV pk-pk |
+| vddh ripple, above 0.5 and below 3 MHz | | | 0.4 | mV pk-pk |
 | vdd source resistance | | | 1 | ohm |
 | vdd decoupling on chip, at the IP | 16 | | | pF |
 
 Every figure below was taken with vdd supplied through 1 ohm and 16 pF of cap_cmim between vdd and vss beside the IP (three 60 x 60 um plates, benches/lockcore.inc), so the user must provide at least this decoupling and at most this source resistance. No run has been made with a softer supply.
 
-vddh may ramp only before vdd or while the lock flag is set. With the pump held off, C1 couples a ramp on vddh onto vc1 almost one for one, and the pump is held off both while rst_n is low and while ref is absent. The ripple limit comes from the same coupling, because ripple between the loop bandwidth and the pole of R1 and C2 reaches the control node and the loop answers it with correction pulses.
+vddh may ramp only before vdd or while the lock flag is set. With the pump held off, C1 couples a ramp on vddh onto vc1 almost one for one, and the pump is held off both while rst_n is low and while ref is absent. The ripple limit comes from the same coupling, because ripple between the loop bandwidth and the pole of R1 and C2 reaches the control node and the loop answers it with correction pulses. The limit is lower above 0.5 and below 3 MHz, where the loop peaks near its crossover: 0.5 mV at 1 to 1.5 MHz makes the control ripple fail its 1 mV limit at ff, 85 C at both supplies (lock runs outside CI on the design of commit 990b795). The lower limit has not been run on transistors.
 
 At power-up vc1 starts at 0 V, so the whole of vddh is across the hv gate until the loop has lifted vc1. With vddh above 3.3 V the gate is overstressed at every power-up, and the startup bench measures for how long in its 1.5 us run (hv_over_3p3_ns).
 
