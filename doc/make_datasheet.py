@@ -502,9 +502,9 @@ def build(args):
     vdds = [corner["vdd"] for corner in corners]
     vddhs = [corner["params"]["vddh"] for corner in corners]
     temps = [corner["temp"] for corner in corners]
-    core_range = {where: value for where, value, _ in core_values.get("core_whole_vco_range", [])}
+    core_range = {where: value for where, value, _ in core_values.get("core_vco_range", [])}
     if not core_range:
-        raise DataError(f"{core}: the core's run has no figure of core_whole_vco_range")
+        raise DataError(f"{core}: the core's run has no figure of core_vco_range")
     relative = os.path.relpath(args.plots, os.path.dirname(os.path.abspath(args.out)))
 
     def image(key, text):
@@ -699,9 +699,7 @@ def build(args):
     add("")
     add("On the core alone, extracted as a whole, vctrl at 200 MHz reads "
         + ", ".join(f"{value:.3f} V at {where}" for where, value in core_range.items())
-        + " (row core_whole_vco_range, limit 0.3 to 0.8 V). The locked row core_vco_range names the "
-        "vco, which signoff does not find in the bench once the core is extracted whole, so it "
-        "stays open as a tool item.")
+        + " (row core_vco_range, limit 0.3 to 0.8 V).")
     add("")
     add("![Drawn core: vco inside its guard ring, outbuf, dff](core_layout.png)")
     add("")

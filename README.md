@@ -261,9 +261,7 @@ dffs of the divider are simulated from the dff's own extraction.
 In the same run, signoff's KLayout DRC and netgen LVS passed on the core and on its six drawn
 cells, and the drawn core's own configuration (signoff/nostarve_core.toml) read vctrl at 200 MHz
 of 0.523 V at tt, 0.582 V at ss and 0.592 V at ff on the core alone (limit 0.3 to 0.8 V).
-signoff judges that figure in the own row core_whole_vco_range. The locked row core_vco_range
-names the vco, which signoff no longer finds in the bench once the core is extracted whole, so it
-stays open as a tool item in signoff/pending and that configuration ends SIGNOFF OPEN.
+The locked row core_vco_range judges that figure on the core extracted whole.
 
 | Cell | Area (um2) | Wiring capacitance of the cell's own drawing (fF) |
 |---|---|---|
