@@ -17,7 +17,7 @@ ref ──► ┌─────┐ up_n ┌────────────
 lockdetect (SystemVerilog): ref, fb, clkout, rst_n ─► lock
 ```
 
-Every figure below comes from the clean-clone CI run of commit 92ad86d (build/signoff/nostarve), unless its table names another run. The core (vco, outbuf and first dff with the wiring between them) is simulated as one extracted netlist and the other two dffs from their own (Magic, capacitance only), and each table and plot names the netlists of its bench.
+Every figure below comes from the clean-clone CI run of commit fff3d63 (build/signoff/nostarve), unless its table names another run. The core (vco, outbuf and first dff with the wiring between them) is simulated as one extracted netlist and the other two dffs from their own (Magic, capacitance only), and each table and plot names the netlists of its bench.
 
 ## Pins
 
@@ -126,10 +126,10 @@ To show what the hv capacitor buys, the droop bench was also run with a twin loo
 
 | Corner | C1 | Gate area (um2) | vctrl at lock (V) | Drift in 1 us (mV) | Leakage (nA) | Droop at 0.3 V, magnitude (mV) | Run |
 |---|---|---|---|---|---|---|---|
-| tt 1.2 V 27 C | hv PMOS to vddh | 13440 | 0.508 | -0.0001 | -0.00624 | 0.0001 | clean-clone CI run of commit 92ad86d |
-| tt 1.2 V 27 C | thin-oxide NMOS to vss | 5500 | 0.508 | -0.3816 | -23.8 | 0.0485 | make droop-compare on commit 92ad86d |
-| ff 1.32 V 85 C | hv PMOS to vddh | 13440 | 0.565 | -0.0003 | -0.0187 | 0.0013 | clean-clone CI run of commit 92ad86d |
-| ff 1.32 V 85 C | thin-oxide NMOS to vss | 5500 | 0.565 | -3.7162 | -232 | 0.3730 | make droop-compare on commit 92ad86d |
+| tt 1.2 V 27 C | hv PMOS to vddh | 13440 | 0.508 | -0.0001 | -0.00624 | 0.0001 | clean-clone CI run of commit fff3d63 |
+| tt 1.2 V 27 C | thin-oxide NMOS to vss | 5500 | 0.508 | -0.3816 | -23.8 | 0.0485 | make droop-compare on commit fff3d63 |
+| ff 1.32 V 85 C | hv PMOS to vddh | 13440 | 0.565 | -0.0003 | -0.0187 | 0.0013 | clean-clone CI run of commit fff3d63 |
+| ff 1.32 V 85 C | thin-oxide NMOS to vss | 5500 | 0.565 | -3.7162 | -232 | 0.3730 | make droop-compare on commit fff3d63 |
 
 At tt 1.2 V 27 C the thin-oxide C1 droops 0.382 mV in 1 us and the hv array 0.0001 mV, against the specification's limit of 0.5 mV. At ff 1.32 V 85 C the thin-oxide C1 droops 3.72 mV in 1 us and the hv array 0.0003 mV, against the specification's limit of 0.5 mV.
 
@@ -137,7 +137,7 @@ The thin-oxide gate leaks into vc1 through its tunneling current, and the hv gat
 
 ## Records on the model and long transistor runs
 
-The vddh tone sweep and ramps are too long for transistors in CI and run on the model with the tt parameters (commit 92ad86d, make vddh-sweep; model). A tone of 0.5 mV peak-to-peak is applied on vddh, to which C1 is referred, and the period deviation and ripple are the worst over 10-cycle windows. The model has none of the transistors' own disturbances, so it reads lower than the lock bench does at 3 MHz.
+The vddh tone sweep and ramps are too long for transistors in CI and run on the model with the tt parameters (commit fff3d63, make vddh-sweep; model). A tone of 0.5 mV peak-to-peak is applied on vddh, to which C1 is referred, and the period deviation and ripple are the worst over 10-cycle windows. The model has none of the transistors' own disturbances, so it reads lower than the lock bench does at 3 MHz.
 
 | vddh tone (MHz) | Period deviation, 10 cycles (ps) | Control ripple (mV) | Lock held |
 |---|---|---|---|
@@ -161,7 +161,7 @@ The vddh tone sweep and ramps are too long for transistors in CI and run on the 
 | 0.2 | high | dropped, then set again | 12.790 / -12.861 | 0.3704 to 0.4867 |
 | 0.05 | low | low throughout | none | -0.2432 to 1.5232 |
 
-With the parameters of ff, 1.32 V, 85 C (tests/cases/model_ff.params, commit 92ad86d, make vddh-sweep; model), where vddh is 3.6 V:
+With the parameters of ff, 1.32 V, 85 C (tests/cases/model_ff.params, commit fff3d63, make vddh-sweep; model), where vddh is 3.6 V:
 
 | vddh tone (MHz) | Period deviation, 10 cycles (ps) | Control ripple (mV) | Lock held |
 |---|---|---|---|
@@ -191,7 +191,7 @@ Over a long reference loss the held-off control drifts to where the pump's held-
 
 ## Drawn core
 
-The core holds the vco, the outbuf and the first dff, drawn in Magic and checked by DRC, LVS and extraction in the drawn core's own sign-off run, the clean-clone CI run of commit 92ad86d (build/signoff/nostarve_core), whose verdict was OPEN. The core's top cell places the three and draws clkout, the dff's qb to d and both supplies between them, with its seven ports labelled, and covers 882 um2. Every bench simulates the core as one extracted netlist.
+The core holds the vco, the outbuf and the first dff, drawn in Magic and checked by DRC, LVS and extraction in the drawn core's own sign-off run, the make layout run on a clean clone of commit 738921f (build/signoff/nostarve_core), whose verdict was PASS. The core's top cell places the three and draws clkout, the dff's qb to d and both supplies between them, with its seven ports labelled, and covers 882 um2. Every bench simulates the core as one extracted netlist.
 
 | Cell | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
@@ -203,7 +203,7 @@ The core holds the vco, the outbuf and the first dff, drawn in Magic and checked
 | outbuf | 95.9 | 13.5 |
 | dff | 121.5 | 25.0 |
 
-On the core alone, extracted as a whole, vctrl at 200 MHz reads 0.523 V at tt_1p20V_27C, 0.582 V at ss_1p08V_m40C, 0.592 V at ff_1p32V_85C (row core_whole_vco_range, limit 0.3 to 0.8 V). The locked row core_vco_range names the vco, which signoff does not find in the bench once the core is extracted whole, so it stays open as a tool item.
+On the core alone, extracted as a whole, vctrl at 200 MHz reads 0.523 V at tt_1p20V_27C, 0.582 V at ss_1p08V_m40C, 0.592 V at ff_1p32V_85C (row core_vco_range, limit 0.3 to 0.8 V).
 
 ![Drawn core: vco inside its guard ring, outbuf, dff](core_layout.png)
 
