@@ -567,8 +567,8 @@ def build(args):
         f"and the loop answers it with correction pulses. The limit is lower above "
         f"{VDDH_RIPPLE_PEAK_BAND_MHZ[0]} and below {VDDH_RIPPLE_PEAK_BAND_MHZ[1]} MHz, where the loop "
         f"peaks near its crossover: {VDDH_RIPPLE_MV_PP} mV at 1 to 1.5 MHz makes the control ripple "
-        f"fail its 1 mV limit at ff, 85 C at both supplies (lock runs outside CI on the design of "
-        f"commit 990b795). The lower limit has not been run on transistors.")
+        f"fail its 1 mV limit at ff, 85 C at both supplies (whole-PLL lock runs on the extracted "
+        f"core, outside CI). The lower limit has not been run on transistors.")
     add("")
     add(f"At power-up vc1 starts at 0 V, so the whole of vddh is across the hv gate until the loop has "
         f"lifted vc1. With vddh above {HV_GATE_LIMIT_V} V the gate is overstressed at every power-up, "

@@ -172,10 +172,11 @@ rail between the loop bandwidth and the pole of R1 and C2 (about 13 MHz) reaches
 almost one for one, and the loop answers it with correction pulses. The lock bench applies the
 allowed 0.5 mV as a 3 MHz tone at every corner. 0.5 mV at 1 to 1.5 MHz, where the loop peaks
 near its crossover, makes the control ripple fail its 1 mV limit at ff, 85 C at both supplies
-(lock runs outside CI on the design of commit 990b795), which is why the allowance is lower
-between 0.5 and 3 MHz. The lower 0.4 mV has not been run on transistors: the ff model sweep
-(commit 92ad86d, make vddh-sweep) scaled to 0.4 mV reads at most 0.79 mV, and the lock bench
-read 0.1 mV above the model at 3 MHz in that run.
+(whole-PLL lock runs on the extracted core, outside CI), which is why the allowance is lower
+between 0.5 and 3 MHz. The lower 0.4 mV has not been run on transistors: the model sweep with
+the parameters of ff, 1.32 V, 85 C (commit 92ad86d, make vddh-sweep) scaled to 0.4 mV reads at
+most 0.79 mV, and the lock bench read 0.1 mV above the model at 3 MHz in that run. The model has
+not been swept with the parameters of ff, 1.08 V, 85 C.
 
 ## Design
 
@@ -261,7 +262,8 @@ dffs of the divider are simulated from the dff's own extraction.
 In the same run, signoff's KLayout DRC and netgen LVS passed on the core and on its six drawn
 cells, and the drawn core's own configuration (signoff/nostarve_core.toml) read vctrl at 200 MHz
 of 0.523 V at tt, 0.582 V at ss and 0.592 V at ff on the core alone (limit 0.3 to 0.8 V).
-The locked row core_vco_range judges that figure on the core extracted whole.
+The locked row core_vco_range judges that figure on the core extracted whole (met at its three
+corners in the clean-clone CI run of commit 6a27b8d).
 
 | Cell | Area (um2) | Wiring capacitance of the cell's own drawing (fF) |
 |---|---|---|

@@ -47,7 +47,7 @@ Every figure below comes from the clean-clone CI run of commit fff3d63 (build/si
 
 Every figure below was taken with vdd supplied through 1 ohm and 16 pF of cap_cmim between vdd and vss beside the IP (three 60 x 60 um plates, benches/lockcore.inc), so the user must provide at least this decoupling and at most this source resistance. No run has been made with a softer supply.
 
-vddh may ramp only before vdd or while the lock flag is set. With the pump held off, C1 couples a ramp on vddh onto vc1 almost one for one, and the pump is held off both while rst_n is low and while ref is absent. The ripple limit comes from the same coupling, because ripple between the loop bandwidth and the pole of R1 and C2 reaches the control node and the loop answers it with correction pulses. The limit is lower above 0.5 and below 3 MHz, where the loop peaks near its crossover: 0.5 mV at 1 to 1.5 MHz makes the control ripple fail its 1 mV limit at ff, 85 C at both supplies (lock runs outside CI on the design of commit 990b795). The lower limit has not been run on transistors.
+vddh may ramp only before vdd or while the lock flag is set. With the pump held off, C1 couples a ramp on vddh onto vc1 almost one for one, and the pump is held off both while rst_n is low and while ref is absent. The ripple limit comes from the same coupling, because ripple between the loop bandwidth and the pole of R1 and C2 reaches the control node and the loop answers it with correction pulses. The limit is lower above 0.5 and below 3 MHz, where the loop peaks near its crossover: 0.5 mV at 1 to 1.5 MHz makes the control ripple fail its 1 mV limit at ff, 85 C at both supplies (whole-PLL lock runs on the extracted core, outside CI). The lower limit has not been run on transistors.
 
 At power-up vc1 starts at 0 V, so the whole of vddh is across the hv gate until the loop has lifted vc1. With vddh above 3.3 V the gate is overstressed at every power-up, and the startup bench measures for how long in its 1.5 us run (hv_over_3p3_ns).
 
