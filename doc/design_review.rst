@@ -144,11 +144,12 @@ plan as written.
        bench had a clean vddh, so a user with 10 mV of rail ripple gets about 80 ps against
        30 ps.
      - medium
-     - The port table allows 0.5 mV peak-to-peak of vddh ripple from 0.1 to 20 MHz, 0.4 mV above
-       0.5 and below 3 MHz (R6), and the lock bench applies 0.5 mV as a tone at 3 MHz, where it
-       reaches vctrl almost unattenuated.
+     - The port table allows 0.4 mV peak-to-peak of vddh ripple in all from 0.1 to 20 MHz, or
+       0.5 mV when none of it lies above 0.5 and below 3 MHz (R6), and the lock bench applies
+       0.5 mV as a tone at 3 MHz, where it reaches vctrl almost unattenuated.
      - lock bench at every corner at 3 MHz, through period_dev_ps and ripple_mv. The other tones
-       have run on the model (make vddh-sweep) and, at 1 and 1.5 MHz, in lock runs outside CI.
+       have run on the model (make vddh-sweep) and, at 0.5 to 1.5 MHz, in lock runs outside CI,
+       one tone and two at once.
    * - R5
      - The core's top cell left clkout, qb to d and vdd open and labelled no port, and no
        check ran on the core whole.
@@ -158,8 +159,9 @@ plan as written.
    * - R6
      - 0.5 mV vddh ripple at 1 to 1.5 MHz failed the 1 mV control-ripple limit at ff, 85 C.
      - medium
-     - 0.4 mV allowed above 0.5 and below 3 MHz.
-     - Port tables; not run on transistors.
+     - 0.4 mV allowed in all from 0.1 to 20 MHz, 0.5 mV when none lies above 0.5 and below
+       3 MHz.
+     - Port tables; 0.4 mV run on transistors at 1.5 MHz only, outside CI.
 
 Changes after the review
 ------------------------
@@ -402,7 +404,7 @@ belong to those modes and will come with them.
      - high
      - The rail stays unfiltered inside the IP, and the port table keeps its limit on vddh
        ripple (R4).
-     - Nothing to build. The lock bench applies the allowed ripple as a 3 MHz tone at every
+     - Nothing to build. The lock bench applies 0.5 mV as a 3 MHz tone at every
        corner.
    * - M9
      - Centring alone could not fit the lock point into the window: over supply, process,

@@ -33,9 +33,10 @@ COMMAND_BENCHES = {
 VDDH_RAMP_V_PER_US = 0.05
 # what benches/lock.sp adds to power_uw for the detector
 DETECTOR_ALLOWANCE_UW = 150
+# vddh ripple in all over the band: the peak figure always, the higher one when none of the
+# ripple lies in the band where the loop peaks near its crossover (open at both ends)
 VDDH_RIPPLE_MV_PP = 0.5
 VDDH_RIPPLE_BAND_MHZ = (0.1, 20)
-# lower where the loop peaks near its crossover, open at both ends
 VDDH_RIPPLE_PEAK_MV_PP = 0.4
 VDDH_RIPPLE_PEAK_BAND_MHZ = (0.5, 3)
 HV_GATE_LIMIT_V = 3.3
@@ -547,11 +548,11 @@ def build(args):
         f"{number(max(vddhs))} | V |")
     add(f"| Temperature | {number(min(temps))} | {number(tt['temp'])} | {number(max(temps))} | C |")
     add(f"| vddh ramp rate | | | {VDDH_RAMP_V_PER_US} | V/us |")
-    add(f"| vddh ripple, {VDDH_RIPPLE_BAND_MHZ[0]} to {VDDH_RIPPLE_PEAK_BAND_MHZ[0]} MHz and "
-        f"{VDDH_RIPPLE_PEAK_BAND_MHZ[1]} to {VDDH_RIPPLE_BAND_MHZ[1]} MHz | | | "
-        f"{VDDH_RIPPLE_MV_PP} | mV pk-pk |")
-    add(f"| vddh ripple, above {VDDH_RIPPLE_PEAK_BAND_MHZ[0]} and below "
-        f"{VDDH_RIPPLE_PEAK_BAND_MHZ[1]} MHz | | | {VDDH_RIPPLE_PEAK_MV_PP} | mV pk-pk |")
+    add(f"| vddh ripple in all, {VDDH_RIPPLE_BAND_MHZ[0]} to {VDDH_RIPPLE_BAND_MHZ[1]} MHz | | | "
+        f"{VDDH_RIPPLE_PEAK_MV_PP} | mV pk-pk |")
+    add(f"| vddh ripple in all, {VDDH_RIPPLE_BAND_MHZ[0]} to {VDDH_RIPPLE_BAND_MHZ[1]} MHz, when none "
+        f"of it lies above {VDDH_RIPPLE_PEAK_BAND_MHZ[0]} and below {VDDH_RIPPLE_PEAK_BAND_MHZ[1]} MHz "
+        f"| | | {VDDH_RIPPLE_MV_PP} | mV pk-pk |")
     add(f"| vdd source resistance | | | {VDD_SOURCE_OHM} | ohm |")
     add(f"| vdd decoupling on chip, at the IP | {VDD_DECOUPLING_PF} | | | pF |")
     add("")
@@ -564,11 +565,17 @@ def build(args):
         f"couples a ramp on vddh onto vc1 almost one for one, and the pump is held off both while "
         f"rst_n is low and while ref is absent. The ripple limit comes from the same coupling, "
         f"because ripple between the loop bandwidth and the pole of R1 and C2 reaches the control node "
-        f"and the loop answers it with correction pulses. The limit is lower above "
+        f"and the loop answers it with correction pulses. The limit is lower when ripple lies above "
         f"{VDDH_RIPPLE_PEAK_BAND_MHZ[0]} and below {VDDH_RIPPLE_PEAK_BAND_MHZ[1]} MHz, where the loop "
         f"peaks near its crossover: {VDDH_RIPPLE_MV_PP} mV at 1 to 1.5 MHz makes the control ripple "
-        f"fail its 1 mV limit at ff, 85 C at both supplies (whole-PLL lock runs on the extracted "
-        f"core, outside CI). The lower limit has not been run on transistors.")
+        f"fail its 1 mV limit at ff, 85 C at both supplies. The loop answers each tone on its own, so "
+        f"the control ripple of two tones is close to the sum of what each gives alone: ripple in both "
+        f"ranges at once, each at its own range's figure ({VDDH_RIPPLE_PEAK_MV_PP} mV at 1.5 MHz with "
+        f"{VDDH_RIPPLE_MV_PP} mV at 3 MHz), makes the control ripple fail its 1 mV limit at ff, "
+        f"1.08 V, 85 C, which is why the limits bound the ripple in all. {VDDH_RIPPLE_PEAK_MV_PP} mV "
+        f"at 1.5 MHz alone holds it at ff, 85 C at both supplies, and 0.2 mV at 1.5 MHz with 0.2 mV "
+        f"at 3 MHz holds it at ff, 1.08 V, 85 C. These are whole-PLL lock runs on the extracted core, "
+        f"outside CI, and no other case of {VDDH_RIPPLE_PEAK_MV_PP} mV has run on transistors.")
     add("")
     add(f"At power-up vc1 starts at 0 V, so the whole of vddh is across the hv gate until the loop has "
         f"lifted vc1. With vddh above {HV_GATE_LIMIT_V} V the gate is overstressed at every power-up, "

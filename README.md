@@ -127,7 +127,7 @@ item is listed in signoff/pending, with its reason.
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | Core, 1.08 to 1.32 V |
-| vddh | supply | Capacitor rail, 3.0 to 3.6 V, no DC load. It must ramp no faster than 0.05 V/us, and only before vdd or while the lock flag is set, and carry no more than 0.4 mV peak-to-peak of ripple above 0.5 and below 3 MHz, and no more than 0.5 mV in the rest of 0.1 to 20 MHz |
+| vddh | supply | Capacitor rail, 3.0 to 3.6 V, no DC load. It must ramp no faster than 0.05 V/us, and only before vdd or while the lock flag is set, and carry no more than 0.4 mV peak-to-peak of ripple in all between 0.1 and 20 MHz, or 0.5 mV when none of it lies above 0.5 and below 3 MHz |
 | iref | input | Bias current, 10 uA sunk into the IP |
 | ref | input | 25 MHz reference, CMOS levels |
 | rst_n | input | Active-low reset of the pfd, the divider and the lock detector |
@@ -169,14 +169,19 @@ cycle puts 37 mV of ripple on vctrl and 306 ps of period deviation on clkout
 
 The vddh ripple limit comes from the loop filter itself. C1 is referred to vddh, so ripple on the
 rail between the loop bandwidth and the pole of R1 and C2 (about 13 MHz) reaches the control node
-almost one for one, and the loop answers it with correction pulses. The lock bench applies the
-allowed 0.5 mV as a 3 MHz tone at every corner. 0.5 mV at 1 to 1.5 MHz, where the loop peaks
-near its crossover, makes the control ripple fail its 1 mV limit at ff, 85 C at both supplies
-(whole-PLL lock runs on the extracted core, outside CI), which is why the allowance is lower
-between 0.5 and 3 MHz. The lower 0.4 mV has not been run on transistors: the model sweep with
-the parameters of ff, 1.32 V, 85 C (commit 92ad86d, make vddh-sweep) scaled to 0.4 mV reads at
-most 0.79 mV, and the lock bench read 0.1 mV above the model at 3 MHz in that run. The model has
-not been swept with the parameters of ff, 1.08 V, 85 C.
+almost one for one, and the loop answers it with correction pulses. The lock bench applies 0.5 mV
+as a 3 MHz tone at every corner. 0.5 mV at 1 to 1.5 MHz, where the loop peaks near its crossover,
+makes the control ripple fail its 1 mV limit at ff, 85 C at both supplies, which is why the limit
+is lower when ripple lies above 0.5 and below 3 MHz. The loop answers each tone on its own, so the
+control ripple of two tones is close to the sum of what each gives alone: ripple in both ranges at
+once, each at its own range's figure (0.4 mV at 1.5 MHz with 0.5 mV at 3 MHz), makes the control
+ripple fail its 1 mV limit at ff, 1.08 V, 85 C, which is why the limits bound the ripple in all.
+0.4 mV at 1.5 MHz alone holds it at ff, 85 C at both supplies, and 0.2 mV at 1.5 MHz with 0.2 mV
+at 3 MHz holds it at ff, 1.08 V, 85 C. These are whole-PLL lock runs on the extracted core,
+outside CI, and no other case of 0.4 mV has run on transistors. The model sweep with the
+parameters of ff, 1.32 V, 85 C (commit 92ad86d, make vddh-sweep) scaled to 0.4 mV reads at most
+0.79 mV at any tone, and the lock bench read 0.1 mV above the model at 3 MHz in that run. The
+model has not been swept with the parameters of ff, 1.08 V, 85 C.
 
 ## Design
 
