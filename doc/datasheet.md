@@ -17,14 +17,14 @@ ref ──► ┌─────┐ up_n ┌────────────
 lockdetect (SystemVerilog): ref, fb, clkout, rst_n ─► lock
 ```
 
-Every figure below comes from the clean-clone CI run of commit fff3d63 (build/signoff/nostarve), unless its table names another run. The core (vco, outbuf and first dff with the wiring between them) is simulated as one extracted netlist and the other two dffs from their own (Magic, capacitance only), and each table and plot names the netlists of its bench.
+Every figure below comes from the clean-clone CI run of commit 699b139 (build/signoff/nostarve), unless its table names another run. The core (vco, outbuf and first dff with the wiring between them) is simulated as one extracted netlist and the other two dffs from their own (Magic, capacitance only), and each table and plot names the netlists of its bench.
 
 ## Pins
 
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | Core, 1.08 to 1.32 V |
-| vddh | supply | Capacitor rail, 3.0 to 3.6 V, no DC load. It must ramp no faster than 0.05 V/us, and only before vdd or while the lock flag is set, and carry no more than 0.4 mV peak-to-peak of ripple above 0.5 and below 3 MHz, and no more than 0.5 mV in the rest of 0.1 to 20 MHz |
+| vddh | supply | Capacitor rail, 3.0 to 3.6 V, no DC load. It must ramp no faster than 0.05 V/us, and only before vdd or while the lock flag is set, and carry no more than 0.4 mV peak-to-peak of ripple in all between 0.1 and 20 MHz, or 0.5 mV when none of it lies above 0.5 and below 3 MHz |
 | iref | input | Bias current, 10 uA sunk into the IP |
 | ref | input | 25 MHz reference, CMOS levels |
 | rst_n | input | Active-low reset of the pfd, the divider and the lock detector |
@@ -40,14 +40,14 @@ Every figure below comes from the clean-clone CI run of commit fff3d63 (build/si
 | Capacitor rail vddh | 3 | 3.3 | 3.6 | V |
 | Temperature | -40 | 27 | 85 | C |
 | vddh ramp rate | | | 0.05 | V/us |
-| vddh ripple, 0.1 to 0.5 MHz and 3 to 20 MHz | | | 0.5 | mV pk-pk |
-| vddh ripple, above 0.5 and below 3 MHz | | | 0.4 | mV pk-pk |
+| vddh ripple in all, 0.1 to 20 MHz | | | 0.4 | mV pk-pk |
+| vddh ripple in all, 0.1 to 20 MHz, when none of it lies above 0.5 and below 3 MHz | | | 0.5 | mV pk-pk |
 | vdd source resistance | | | 1 | ohm |
 | vdd decoupling on chip, at the IP | 16 | | | pF |
 
 Every figure below was taken with vdd supplied through 1 ohm and 16 pF of cap_cmim between vdd and vss beside the IP (three 60 x 60 um plates, benches/lockcore.inc), so the user must provide at least this decoupling and at most this source resistance. No run has been made with a softer supply.
 
-vddh may ramp only before vdd or while the lock flag is set. With the pump held off, C1 couples a ramp on vddh onto vc1 almost one for one, and the pump is held off both while rst_n is low and while ref is absent. The ripple limit comes from the same coupling, because ripple between the loop bandwidth and the pole of R1 and C2 reaches the control node and the loop answers it with correction pulses. The limit is lower above 0.5 and below 3 MHz, where the loop peaks near its crossover: 0.5 mV at 1 to 1.5 MHz makes the control ripple fail its 1 mV limit at ff, 85 C at both supplies (whole-PLL lock runs on the extracted core, outside CI). The lower limit has not been run on transistors.
+vddh may ramp only before vdd or while the lock flag is set. With the pump held off, C1 couples a ramp on vddh onto vc1 almost one for one, and the pump is held off both while rst_n is low and while ref is absent. The ripple limit comes from the same coupling, because ripple between the loop bandwidth and the pole of R1 and C2 reaches the control node and the loop answers it with correction pulses. The limit is lower when ripple lies above 0.5 and below 3 MHz, where the loop peaks near its crossover: 0.5 mV at 1 to 1.5 MHz makes the control ripple fail its 1 mV limit at ff, 85 C at both supplies. The loop answers each tone on its own, so the control ripple of two tones is close to the sum of what each gives alone: ripple in both ranges at once, each at its own range's figure (0.4 mV at 1.5 MHz with 0.5 mV at 3 MHz), makes the control ripple fail its 1 mV limit at ff, 1.08 V, 85 C, which is why the limits bound the ripple in all. 0.4 mV at 1.5 MHz alone holds it at ff, 85 C at both supplies, and 0.2 mV at 1.5 MHz with 0.2 mV at 3 MHz holds it at ff, 1.08 V, 85 C. These are whole-PLL lock runs on the extracted core, outside CI, and no other case of 0.4 mV has run on transistors.
 
 At power-up vc1 starts at 0 V, so the whole of vddh is across the hv gate until the loop has lifted vc1. With vddh above 3.3 V the gate is overstressed at every power-up, and the startup bench measures for how long in its 1.5 us run (hv_over_3p3_ns).
 
@@ -126,10 +126,10 @@ To show what the hv capacitor buys, the droop bench was also run with a twin loo
 
 | Corner | C1 | Gate area (um2) | vctrl at lock (V) | Drift in 1 us (mV) | Leakage (nA) | Droop at 0.3 V, magnitude (mV) | Run |
 |---|---|---|---|---|---|---|---|
-| tt 1.2 V 27 C | hv PMOS to vddh | 13440 | 0.508 | -0.0001 | -0.00624 | 0.0001 | clean-clone CI run of commit fff3d63 |
-| tt 1.2 V 27 C | thin-oxide NMOS to vss | 5500 | 0.508 | -0.3816 | -23.8 | 0.0485 | make droop-compare on commit fff3d63 |
-| ff 1.32 V 85 C | hv PMOS to vddh | 13440 | 0.565 | -0.0003 | -0.0187 | 0.0013 | clean-clone CI run of commit fff3d63 |
-| ff 1.32 V 85 C | thin-oxide NMOS to vss | 5500 | 0.565 | -3.7162 | -232 | 0.3730 | make droop-compare on commit fff3d63 |
+| tt 1.2 V 27 C | hv PMOS to vddh | 13440 | 0.508 | -0.0001 | -0.00624 | 0.0001 | clean-clone CI run of commit 699b139 |
+| tt 1.2 V 27 C | thin-oxide NMOS to vss | 5500 | 0.508 | -0.3816 | -23.8 | 0.0485 | make droop-compare on commit 699b139 |
+| ff 1.32 V 85 C | hv PMOS to vddh | 13440 | 0.565 | -0.0003 | -0.0187 | 0.0013 | clean-clone CI run of commit 699b139 |
+| ff 1.32 V 85 C | thin-oxide NMOS to vss | 5500 | 0.565 | -3.7162 | -232 | 0.3730 | make droop-compare on commit 699b139 |
 
 At tt 1.2 V 27 C the thin-oxide C1 droops 0.382 mV in 1 us and the hv array 0.0001 mV, against the specification's limit of 0.5 mV. At ff 1.32 V 85 C the thin-oxide C1 droops 3.72 mV in 1 us and the hv array 0.0003 mV, against the specification's limit of 0.5 mV.
 
@@ -137,7 +137,7 @@ The thin-oxide gate leaks into vc1 through its tunneling current, and the hv gat
 
 ## Records on the model and long transistor runs
 
-The vddh tone sweep and ramps are too long for transistors in CI and run on the model with the tt parameters (commit fff3d63, make vddh-sweep; model). A tone of 0.5 mV peak-to-peak is applied on vddh, to which C1 is referred, and the period deviation and ripple are the worst over 10-cycle windows. The model has none of the transistors' own disturbances, so it reads lower than the lock bench does at 3 MHz.
+The vddh tone sweep and ramps are too long for transistors in CI and run on the model with the tt parameters (commit 699b139, make vddh-sweep; model). A tone of 0.5 mV peak-to-peak is applied on vddh, to which C1 is referred, and the period deviation and ripple are the worst over 10-cycle windows. The model has none of the transistors' own disturbances, so it reads lower than the lock bench does at 3 MHz.
 
 | vddh tone (MHz) | Period deviation, 10 cycles (ps) | Control ripple (mV) | Lock held |
 |---|---|---|---|
@@ -161,7 +161,7 @@ The vddh tone sweep and ramps are too long for transistors in CI and run on the 
 | 0.2 | high | dropped, then set again | 12.790 / -12.861 | 0.3704 to 0.4867 |
 | 0.05 | low | low throughout | none | -0.2432 to 1.5232 |
 
-With the parameters of ff, 1.32 V, 85 C (tests/cases/model_ff.params, commit fff3d63, make vddh-sweep; model), where vddh is 3.6 V:
+With the parameters of ff, 1.32 V, 85 C (tests/cases/model_ff.params, commit 699b139, make vddh-sweep; model), where vddh is 3.6 V:
 
 | vddh tone (MHz) | Period deviation, 10 cycles (ps) | Control ripple (mV) | Lock held |
 |---|---|---|---|
@@ -191,7 +191,7 @@ Over a long reference loss the held-off control drifts to where the pump's held-
 
 ## Drawn core
 
-The core holds the vco, the outbuf and the first dff, drawn in Magic and checked by DRC, LVS and extraction in the drawn core's own sign-off run, the make layout run on a clean clone of commit 738921f (build/signoff/nostarve_core), whose verdict was PASS. The core's top cell places the three and draws clkout, the dff's qb to d and both supplies between them, with its seven ports labelled, and covers 882 um2. Every bench simulates the core as one extracted netlist.
+The core holds the vco, the outbuf and the first dff, drawn in Magic and checked by DRC, LVS and extraction in the drawn core's own sign-off run, the clean-clone CI run of commit 699b139 (build/signoff/nostarve_core), whose verdict was PASS. The core's top cell places the three and draws clkout, the dff's qb to d and both supplies between them, with its seven ports labelled, and covers 882 um2. Every bench simulates the core as one extracted netlist.
 
 | Cell | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|
