@@ -161,7 +161,8 @@ plan as written.
      - medium
      - 0.4 mV allowed in all from 0.1 to 20 MHz, 0.5 mV when none lies above 0.5 and below
        3 MHz.
-     - Port tables; 0.4 mV run on transistors at 1.5 MHz only, outside CI.
+     - Port tables; 0.4 mV run on transistors, outside CI, only at 1.5 MHz alone and split
+       with 3 MHz.
 
 Changes after the review
 ------------------------
